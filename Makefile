@@ -30,3 +30,28 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 clean:
 	rm -rf $(BUILD)
+
+# measurements, compiled by Verilator
+MEASURE_FLAGS := --binary -j 4 -Wall -Wno-fatal -Wno-UNUSEDSIGNAL
+MEASURES := convert_judge beat_error transfer
+
+.PHONY: measures test-measures
+measures: $(foreach m,$(MEASURES),$(BUILD)/meas/$(m)/$(m))
+
+$(BUILD)/meas/convert_judge/convert_judge: meas/record_pkg.sv meas/convert_judge.sv
+	@mkdir -p $(@D)
+	verilator $(MEASURE_FLAGS) --top-module convert_judge -Mdir $(@D) $^ -o convert_judge >/dev/null
+
+$(BUILD)/meas/beat_error/beat_error: meas/record_pkg.sv meas/beat_error.sv
+	@mkdir -p $(@D)
+	verilator $(MEASURE_FLAGS) --top-module beat_error -Mdir $(@D) $^ -o beat_error >/dev/null
+
+# the transfer decodes through the encoder RTL itself
+$(BUILD)/meas/transfer/transfer: meas/transfer.sv rtl/encoder.sv
+	@mkdir -p $(@D)
+	verilator $(MEASURE_FLAGS) --timing --top-module transfer -Mdir $(@D) $^ -o transfer >/dev/null
+
+test-measures: measures
+	bash tests/meas/convert_judge.sh
+	bash tests/meas/beat_error.sh
+	bash tests/meas/transfer.sh

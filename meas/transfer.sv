@@ -1,0 +1,144 @@
+// Static transfer through the encoder
+
+module transfer;
+
+  localparam int MaxPoints = 20000;
+
+  string path;
+  int handle, status, points;
+  string header;
+  real input_volts [MaxPoints];
+  int level [MaxPoints];
+  real value [19];
+  real latch_input [MaxPoints][19];
+  real edges [65];
+  bit seen [64];
+  real lsb, width, dnl, inl, worst_dnl, worst_inl;
+  int reversals, missing, worst_dnl_code, worst_inl_code;
+
+  logic clk, rst_n;
+  logic [15:0] fine;
+  logic [2:0] coarse;
+  logic [5:0] code;
+  logic ovf, unf;
+
+  encoder decoder (.clk(clk), .rst_n(rst_n), .fine(fine), .coarse(coarse), .code(code),
+                   .ovf(ovf), .unf(unf));
+
+  initial begin
+    clk = 0;
+    rst_n = 0;
+    fine = '0;
+    coarse = '0;
+    if (!$value$plusargs("data=%s", path)) begin
+      $display("transfer: needs +data");
+      $fatal(1);
+    end
+
+    // read the sweep: input, then 16 fine and 3 coarse latch inputs
+    handle = $fopen(path, "r");
+    if (handle == 0) begin
+      $display("transfer: cannot open %s", path);
+      $fatal(1);
+    end
+    status = $fgets(header, handle);
+    points = 0;
+    while (!$feof(handle)) begin
+      status = $fscanf(handle, " %f", input_volts[points]);
+      if (status != 1) break;
+      foreach (value[i]) begin
+        status = $fscanf(handle, " %f", value[i]);
+        if (status != 1) begin
+          $display("transfer: %s row %0d is short", path, points);
+          $fatal(1);
+        end
+      end
+      if (points > 0 && input_volts[points] <= input_volts[points - 1]) begin
+        $display("transfer: %s input does not rise at row %0d", path, points);
+        $fatal(1);
+      end
+
+      foreach (value[i]) latch_input[points][i] = value[i];
+      points++;
+      if (points >= MaxPoints) begin
+        $display("transfer: %s has over %0d rows", path, MaxPoints);
+        $fatal(1);
+      end
+    end
+    $fclose(handle);
+
+    // decide each latch and decode through the encoder
+    for (int i = 0; i < points; i++) begin
+      for (int m = 0; m < 16; m++) fine[m] = latch_input[i][m] > 0.0;
+      for (int m = 0; m < 3; m++) coarse[m] = latch_input[i][16 + m] > 0.0;
+      #1 rst_n = 1;
+      repeat (2) begin
+        #1 clk = 1;
+        #1 clk = 0;
+      end
+      level[i] = unf ? -1 : (ovf ? 64 : int'(code));
+    end
+    $display("transfer: %0d points from %.4f V to %.4f V", points, input_volts[0],
+             input_volts[points - 1]);
+    if (points < 100 || level[0] != -1 || level[points - 1] != 64) begin
+      $display("transfer: the sweep must run from underflow to overflow with 100 points or more");
+      $fatal(1);
+    end
+
+    // count reversals and codes seen
+    reversals = 0;
+    foreach (seen[k]) seen[k] = 0;
+    for (int i = 0; i < points; i++) begin
+      if (level[i] >= 0 && level[i] <= 63) seen[level[i]] = 1;
+      if (i > 0 && level[i] < level[i - 1]) reversals++;
+    end
+    missing = 0;
+    foreach (seen[k]) if (!seen[k]) missing++;
+
+    // place edge k where the output first reaches k
+    for (int k = 0; k <= 64; k++) begin
+      edges[k] = 0;
+      for (int i = 1; i < points; i++)
+        if (level[i] >= k && level[i - 1] < k) begin
+          edges[k] = 0.5 * (input_volts[i] + input_volts[i - 1]);
+          break;
+        end
+    end
+
+    // end-point DNL and INL over codes 1 to 62
+    lsb = (edges[63] - edges[1]) / 62.0;
+    if (lsb <= 0.0) begin
+      $display("transfer: edges 1 and 63 are out of order");
+      $fatal(1);
+    end
+    worst_dnl = 0; worst_inl = 0; worst_dnl_code = 0; worst_inl_code = 0;
+    for (int k = 1; k <= 62; k++) begin
+      width = edges[k + 1] - edges[k];
+      dnl = seen[k] ? width / lsb - 1.0 : -1.0;
+      if ((dnl < 0 ? -dnl : dnl) > (worst_dnl < 0 ? -worst_dnl : worst_dnl)) begin
+        worst_dnl = dnl;
+        worst_dnl_code = k;
+      end
+    end
+    for (int k = 1; k <= 63; k++) begin
+      inl = (edges[k] - edges[1]) / lsb - (k - 1);
+      if ((inl < 0 ? -inl : inl) > (worst_inl < 0 ? -worst_inl : worst_inl)) begin
+        worst_inl = inl;
+        worst_inl_code = k;
+      end
+    end
+    $display("transfer: LSB %.3f mV, worst DNL %.3f at code %0d, worst INL %.3f at code %0d",
+             lsb * 1e3, worst_dnl, worst_dnl_code, worst_inl, worst_inl_code);
+    $display("transfer: underflow edge %.4f V, overflow edge %.4f V", edges[0], edges[64]);
+
+    $display("dnl_lsb = %.4f", worst_dnl < 0 ? -worst_dnl : worst_dnl);
+    $display("inl_lsb = %.4f", worst_inl < 0 ? -worst_inl : worst_inl);
+    $display("missing_codes = %0d", missing);
+    $display("code_reversals = %0d", reversals);
+    $display("no_missing_code = %0d", missing == 0 ? 1 : 0);
+    $display("full_scale_v = %.5f", lsb * 64.0);
+    $display("mid_edge_v = %.6f", edges[32]);
+    $finish;
+  end
+
+endmodule
