@@ -1,0 +1,19 @@
+Conversion of a 110% sine by the whole macro
+.param code=8
+.param amplitude=0.55
+.param frequency=20.3125e6
+.param phase_deg=0
+.param delay=0
+.include $ROOT/benches/lib/macro_tran.sp
+.control
+set num_threads=1
+save code0 code1 code2 code3 code4 code5 ovf unf
+
+* 128 judged samples after two cycles of reset and two of latency
+tran 5n 665n
+linearize code0 code1 code2 code3 code4 code5 ovf unf
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat code0 code1 code2 code3 code4 code5 ovf unf
+.endc
+.end
