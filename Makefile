@@ -31,6 +31,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 clean:
 	rm -rf $(BUILD)
 
+include mk/logic.mk
+
 # measurements, compiled by Verilator
 MEASURE_FLAGS := --binary -j 4 -Wall -Wno-fatal -Wno-UNUSEDSIGNAL
 MEASURES := convert_judge beat_error transfer

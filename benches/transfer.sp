@@ -3,8 +3,10 @@ DC transfer of the analog path
 .include $ROOT/benches/lib/macro_dc.sp
 .control
 set num_threads=1
-* sweep 1/25 LSB steps from -0.56 V to 0.56 V
-dc vd -0.56 0.56 0.625m
+set outfile = transfer.dat
+
+* sweep in 1/10 LSB steps from -0.65 V to 0.65 V
+dc vd -0.65 0.65 1.5625m
 .include $ROOT/benches/lib/latch_inputs.sp
 .endc
 .end

@@ -95,12 +95,14 @@ module transfer;
     missing = 0;
     foreach (seen[k]) if (!seen[k]) missing++;
 
-    // place edge k where the output first reaches k
+    // place edge k where the output first reaches k, at the interpolated zero
+    // crossing of the fine latch inputs that flip there (the coarse ones only set
+    // the region), so that the edge does not depend on the sweep step
     for (int k = 0; k <= 64; k++) begin
       edges[k] = 0;
       for (int i = 1; i < points; i++)
         if (level[i] >= k && level[i - 1] < k) begin
-          edges[k] = 0.5 * (input_volts[i] + input_volts[i - 1]);
+          edges[k] = crossing(i);
           break;
         end
     end
@@ -137,8 +139,26 @@ module transfer;
     $display("code_reversals = %0d", reversals);
     $display("no_missing_code = %0d", missing == 0 ? 1 : 0);
     $display("full_scale_v = %.5f", lsb * 64.0);
-    $display("mid_edge_v = %.6f", edges[32]);
+    $display("mid_edge_v = %.6e", edges[32]);
     $finish;
   end
+
+  // Mean zero crossing of the latch inputs that change sign between rows i - 1 and i
+  function automatic real crossing(input int i);
+    real sum, lower, upper;
+    int count;
+    sum = 0;
+    count = 0;
+    for (int pass = 0; pass < 2 && count == 0; pass++)
+      for (int m = pass == 0 ? 0 : 16; m < (pass == 0 ? 16 : 19); m++) begin
+        lower = latch_input[i - 1][m];
+        upper = latch_input[i][m];
+        if ((lower > 0.0) != (upper > 0.0)) begin
+          sum += input_volts[i - 1] + (input_volts[i] - input_volts[i - 1]) * lower / (lower - upper);
+          count++;
+        end
+      end
+    return count > 0 ? sum / count : 0.5 * (input_volts[i] + input_volts[i - 1]);
+  endfunction
 
 endmodule

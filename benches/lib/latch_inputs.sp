@@ -20,4 +20,4 @@ let coarse1 = v(pc1p) - v(pc1n)
 let coarse2 = v(pc2p) - v(pc2n)
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2
+wrdata $outfile fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2

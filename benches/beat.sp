@@ -1,0 +1,19 @@
+Beat test of the whole macro near Nyquist
+.param code=8
+.param amplitude=0.48
+.param frequency=96.875e6
+.param phase_deg=0
+.param delay=0
+.include $ROOT/benches/lib/macro_tran.sp
+.control
+set num_threads=1
+save code0 code1 code2 code3 code4 code5 ovf unf
+
+* 144 samples (70 input cycles) after two cycles of reset and two of latency
+tran 5n 745n
+linearize code0 code1 code2 code3 code4 code5 ovf unf
+set wr_singlescale
+set wr_vecnames
+wrdata beat.dat code0 code1 code2 code3 code4 code5 ovf unf
+.endc
+.end

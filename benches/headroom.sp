@@ -1,0 +1,56 @@
+Headroom of folder tails and midpoint follower over a 110% input
+.param code=8
+.include $ROOT/benches/lib/macro_dc.sp
+.control
+set num_threads=1
+
+* save Vds and Vdsat of every folder tail and follower device
+foreach folder fa fb fc fd
+  foreach tail 0p 0n 1p 1n 2p 2n 3p 3n 4p 4n 5p 5n 6p 6n
+    save @m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+end
+save @m.xdut.xfollow.xmf.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfollow.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xfollow.xmr.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfollow.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xfollow.xmp4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfollow.xmp4.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xfollow.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfollow.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xfollow.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfollow.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.r12) v(vinp) v(vinn)
+
+* codes 8 and 15, input over 110% of full scale
+let tail_worst = 10
+let follower_worst = 10
+let mid_worst = 0
+foreach trim 8 15
+  alterparam code=$trim
+  reset
+  dc vd -0.55 0.55 11m
+  foreach folder fa fb fc fd
+    foreach tail 0p 0n 1p 1n 2p 2n 3p 3n 4p 4n 5p 5n 6p 6n
+      let margin = vecmin(@m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vdsat])
+      if margin lt tail_worst
+        let tail_worst = margin
+      end
+    end
+  end
+  foreach device xmf.msky130_fd_pr__pfet_01v8_lvt xmr.msky130_fd_pr__pfet_01v8_lvt xmp4.msky130_fd_pr__pfet_01v8 xmp3.msky130_fd_pr__pfet_01v8 xmn1.msky130_fd_pr__nfet_01v8
+    let margin = vecmin(abs(@m.xdut.xfollow.{$device}[vds]) - abs(@m.xdut.xfollow.{$device}[vdsat]))
+    if margin lt follower_worst
+      let follower_worst = margin
+    end
+  end
+  let error = vecmax(abs(v(xdut.r12) - (v(vinp) + v(vinn)) / 2))
+  if error gt mid_worst
+    let mid_worst = error
+  end
+end
+
+let tail_margin_mv = 1000 * tail_worst
+let follower_margin_mv = 1000 * follower_worst
+let mid_error_mv = 1000 * mid_worst
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "follower_margin_mv = $&follower_margin_mv"
+echo "mid_minus_cm_mv = $&mid_error_mv"
+.endc
+.end

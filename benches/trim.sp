@@ -1,0 +1,33 @@
+Full scale against trim code and temperature
+.param code=8
+.include $ROOT/benches/lib/macro_dc.sp
+.control
+set num_threads=1
+
+* code 8 at 27 C, then -20 C and 85 C
+set outfile = trim_nominal.dat
+dc vd -0.7 0.7 3.125m
+.include $ROOT/benches/lib/latch_inputs.sp
+option temp=-20
+set outfile = trim_cold.dat
+dc vd -0.7 0.7 3.125m
+.include $ROOT/benches/lib/latch_inputs.sp
+option temp=85
+set outfile = trim_hot.dat
+dc vd -0.7 0.7 3.125m
+.include $ROOT/benches/lib/latch_inputs.sp
+
+* codes 0 and 15 at 27 C for the mid-scale shift
+option temp=27
+alterparam code=0
+reset
+set outfile = trim_code0.dat
+dc vd -0.7 0.7 3.125m
+.include $ROOT/benches/lib/latch_inputs.sp
+alterparam code=15
+reset
+set outfile = trim_code15.dat
+dc vd -0.7 0.7 3.125m
+.include $ROOT/benches/lib/latch_inputs.sp
+.endc
+.end
