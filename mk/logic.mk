@@ -60,52 +60,6 @@ $(LOGIC)/encoder_gates.v: $(ENCODER_RTL)
 	yosys -q -l $(LOGIC)/synth.log -p '$(SYNTH_SCRIPT)'
 
 # Write the cells as kit subcircuit calls
-# Pins follow each cell's .subckt line in the kit netlist, with the bodies tied to the rails.
-define GATES_TO_SPICE
-import re, sys
 
-netlist, library, output = sys.argv[1:4]
-order = {}
-for line in open(library):
-    if line.startswith(".subckt "):
-        words = line.split()
-        order[words[1]] = words[2:]
-
-text = open(netlist).read()
-if re.search(r"^\s*assign\b", text, re.M):
-    sys.exit("gate netlist still has assign statements")
-
-def node(name):
-    name = name.strip().lstrip("\\").strip()
-    if name in ("1'b0", "1'h0"):
-        return "vss"
-    if name in ("1'b1", "1'h1"):
-        return "vdd"
-    return name.replace("[", "_").replace("]", "")
-
-rails = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-cells = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S)
-lines = []
-for kind, instance, body in cells:
-    label = re.sub(r"\W", "", instance)
-    pins = {pin: node(value) for pin, value in re.findall(r"\.(\w+)\(([^)]*)\)", body)}
-    pins.update(rails)
-    if kind not in order:
-        sys.exit(kind + " is not in the kit netlist")
-    nodes = [pins.get(pin) or "open_" + label + "_" + pin for pin in order[kind]]
-    lines.append("x" + label + " " + " ".join(nodes) + " " + kind)
-
-if len(lines) != text.count(" sky130_fd_sc_hd__") or not lines:
-    sys.exit("cell count does not match the gate netlist")
-ports = ["vdd", "vss", "clk", "rst_n"] + ["fine_%d" % i for i in range(16)]
-ports += ["coarse_%d" % i for i in range(3)] + ["code_%d" % i for i in range(6)] + ["ovf", "unf"]
-with open(output, "w") as handle:
-    handle.write("* encoder on sky130_fd_sc_hd, %d cells\n" % len(lines))
-    handle.write(".subckt encoder_gates " + " ".join(ports) + "\n")
-    handle.write("\n".join(lines) + "\n.ends encoder_gates\n")
-print("encoder_gates: %d cells" % len(lines))
-endef
-export GATES_TO_SPICE
-
-$(LOGIC)/encoder_gates.spice: $(LOGIC)/encoder_gates.v
-	python3 -c "$$GATES_TO_SPICE" $< $(CELL_SPICE) $@
+$(LOGIC)/encoder_gates.spice: $(LOGIC)/encoder_gates.v scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $(CELL_SPICE) $@
