@@ -57,3 +57,15 @@ test-measures: measures
 	bash tests/meas/convert_judge.sh
 	bash tests/meas/beat_error.sh
 	bash tests/meas/transfer.sh
+
+# everything the benches need, from source
+.PHONY: build test signoff
+build: netlists measures cosim gates
+
+# short tests of the measurements and the encoder, then the whole sign-off
+test: build
+	bash tests/run_tests.sh
+	signoff run signoff/safefold.toml
+
+signoff: build
+	signoff run signoff/safefold.toml

@@ -17,15 +17,20 @@ set outfile = trim_hot.dat
 dc vd -0.7 0.7 3.125m
 .include $ROOT/benches/lib/latch_inputs.sp
 
-* codes 0 and 15 at 27 C for the mid-scale shift
+* codes 0 and 15 at 27 C for the mid-scale shift, set at the trim pins
 option temp=27
-alterparam code=0
-reset
+let high = v(vdd)[0]
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
 set outfile = trim_code0.dat
 dc vd -0.7 0.7 3.125m
 .include $ROOT/benches/lib/latch_inputs.sp
-alterparam code=15
-reset
+alter vt0 dc = $&high
+alter vt1 dc = $&high
+alter vt2 dc = $&high
+alter vt3 dc = $&high
 set outfile = trim_code15.dat
 dc vd -0.7 0.7 3.125m
 .include $ROOT/benches/lib/latch_inputs.sp

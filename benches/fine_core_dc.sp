@@ -1,0 +1,211 @@
+fine core DC crossings
+.include $ROOT/spice/fine_core.spice
+
+* supply and bias
+vdd vdd 0 {vdd}
+vcore vdd vddc 0
+iref vdd iref 20u
+xbias vdd 0 iref vbn bias_gen
+
+* input at position p, common mode 1.0 V, 50 ohm per side
+vpos pos 0 32
+bip sp 0 v = 1.0 + (v(pos) - 32) * 7.8125m
+bin sn 0 v = 1.0 - (v(pos) - 32) * 7.8125m
+rsp sp vinp 50
+rsn sn vinn 50
+
+* ladder taps, 4 LSB apart from p = -16
+vr0 r0 0 {1.0 + -48 * 7.8125m}
+vr1 r1 0 {1.0 + -44 * 7.8125m}
+vr2 r2 0 {1.0 + -40 * 7.8125m}
+vr3 r3 0 {1.0 + -36 * 7.8125m}
+vr4 r4 0 {1.0 + -32 * 7.8125m}
+vr5 r5 0 {1.0 + -28 * 7.8125m}
+vr6 r6 0 {1.0 + -24 * 7.8125m}
+vr7 r7 0 {1.0 + -20 * 7.8125m}
+vr8 r8 0 {1.0 + -16 * 7.8125m}
+vr9 r9 0 {1.0 + -12 * 7.8125m}
+vr10 r10 0 {1.0 + -8 * 7.8125m}
+vr11 r11 0 {1.0 + -4 * 7.8125m}
+vr12 r12 0 {1.0 + 0 * 7.8125m}
+vr13 r13 0 {1.0 + 4 * 7.8125m}
+vr14 r14 0 {1.0 + 8 * 7.8125m}
+vr15 r15 0 {1.0 + 12 * 7.8125m}
+vr16 r16 0 {1.0 + 16 * 7.8125m}
+vr17 r17 0 {1.0 + 20 * 7.8125m}
+vr18 r18 0 {1.0 + 24 * 7.8125m}
+vr19 r19 0 {1.0 + 28 * 7.8125m}
+vr20 r20 0 {1.0 + 32 * 7.8125m}
+vr21 r21 0 {1.0 + 36 * 7.8125m}
+vr22 r22 0 {1.0 + 40 * 7.8125m}
+vr23 r23 0 {1.0 + 44 * 7.8125m}
+vr24 r24 0 {1.0 + 48 * 7.8125m}
+
+xcore vddc 0 vbn vinp vinn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
++ s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n fine_core
+
+.control
+set num_threads=1
+
+* keep the taps, and the drain and Vdsat of every tail
+save v(pos) i(vcore) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(s5p) v(s5n) v(s6p) v(s6n) v(s7p) v(s7n) v(s8p) v(s8n) v(s9p) v(s9n) v(s10p) v(s10n) v(s11p) v(s11n) v(s12p) v(s12n) v(s13p) v(s13n) v(s14p) v(s14n) v(s15p) v(s15n)
+let kmax = 7
+foreach f xfa xfb xfc xfd
+  foreach k 0 1 2 3 4 5 6 7
+    foreach side p n
+      if $k le kmax
+        save v(xcore.{$f}.t{$side}{$k}) @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
+      end
+    end
+  end
+  let kmax = 6
+end
+
+* sweep p from -20 to 84 in steps of 1/50 LSB
+dc vpos -20 84 0.02
+let lsb = 15.625m
+let pos = v(pos)
+let last = length(pos) - 1
+let lastm1 = last - 1
+let pa = pos[0,$&lastm1]
+let pb = pos[1,$&last]
+let crossings = vector(65) * 0
+let nominal = vector(65) * 0
+let found = 0
+let bad = 0
+let wrong_sign = 0
+
+* find each crossing of each S in a window of one fold around its nominal position,
+* and check that S(m) is positive just above m + 32i and negative just above m + 16 + 32i
+foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let sig = v(s{$m}p) - v(s{$m}n)
+  let sa = sig[0,$&lastm1]
+  let sb = sig[1,$&last]
+  let flip = sa * sb lt 0
+  let cx = flip * (pa + (pb - pa) * sa / (sa - sb + 1 - flip))
+  let x0 = $m
+  while x0 le 64
+    let lo = (x0 + 12) * 50
+    let hi = lo + 799
+    let count = mean(flip[$&lo,$&hi]) * 800
+    if count eq 1
+      let crossings[found] = mean(cx[$&lo,$&hi]) * 800
+      let nominal[found] = x0
+      let found = found + 1
+    else
+      let bad = bad + 1
+      echo "no single crossing of S$m near p = $&x0: $&count found"
+    end
+    let half = (x0 - $m) / 16
+    let expect = 1 - 2 * (half - 2 * floor(half / 2))
+    let after = sig[$&lo + 600]
+    if after * expect le 0
+      let wrong_sign = wrong_sign + 1
+      echo "S$m has the wrong sign at p = $&x0 + 4"
+    end
+    let x0 = x0 + 16
+  end
+end
+echo "crossings_in_range = $&found"
+echo "crossing_windows_bad = $&bad"
+echo "polarity_errors = $&wrong_sign"
+
+* fit a line through the interior crossings
+let sn = 0
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let k = 0
+while k lt found
+  let x = nominal[k]
+  let y = crossings[k] - x
+  let isend = (x eq 0) + (x eq 4) + (x eq 8) + (x eq 12) + (x eq 52) + (x eq 56) + (x eq 60) + (x eq 64)
+  if isend eq 0
+    let sn = sn + 1
+    let sx = sx + x
+    let sy = sy + y
+    let sxx = sxx + x * x
+    let sxy = sxy + x * y
+  end
+  let k = k + 1
+end
+let slope = (sn * sxy - sx * sy) / (sn * sxx - sx * sx)
+let offset = (sy - slope * sx) / sn
+let slope_pct = 100 * slope
+echo "fit_offset_lsb = $&offset"
+echo "fit_gain_error_pct = $&slope_pct"
+
+* report the end crossings against the line
+let endmax = 0
+let intmax = 0
+let k = 0
+while k lt found
+  let x = nominal[k]
+  let err = crossings[k] - x - offset - slope * x
+  echo "crossing at p $&x: $&err LSB from the line"
+  let isend = (x eq 0) + (x eq 4) + (x eq 8) + (x eq 12) + (x eq 52) + (x eq 56) + (x eq 60) + (x eq 64)
+  if isend gt 0
+    set position = $&x
+    echo "end_error_p{$position}_lsb = $&err"
+    if abs(err) gt endmax
+      let endmax = abs(err)
+    end
+  else
+    if abs(err) gt intmax
+      let intmax = abs(err)
+    end
+  end
+  let k = k + 1
+end
+echo "end_error_max_lsb = $&endmax"
+echo "interior_error_max_lsb = $&intmax"
+
+* fold gain dF/dVd at each folder's middle crossing, p = 32, 36, 40 and 44
+let gain_min = 100
+foreach f 0 4 8 12
+  let slope_f = deriv(v(s{$f}p) - v(s{$f}n)) / lsb
+  let at = (52 + $f) * 50
+  let gain = slope_f[$&at]
+  echo "folder_gain_s{$f} = $&gain"
+  if abs(gain) lt gain_min
+    let gain_min = abs(gain)
+  end
+end
+echo "folder_gain_min = $&gain_min"
+
+* core current, output common mode and swing at mid scale
+let mid = 52 * 50
+let icore = 1000 * i(vcore)
+let core_ma = icore[$&mid]
+let ocm = (v(s0p) + v(s0n)) / 2
+let out_cm = ocm[$&mid]
+let fold = v(s0p) - v(s0n)
+let peak = 1000 * fold[$&mid + 400]
+echo "core_current_ma = $&core_ma"
+echo "output_cm_v = $&out_cm"
+echo "fold_peak_mv = $&peak"
+
+* least Vds - Vdsat of every tail with the input at 110% of full scale, p = -3.2 to 67.2
+let tail_margin = 10
+let kmax = 7
+foreach f xfa xfb xfc xfd
+  foreach k 0 1 2 3 4 5 6 7
+    foreach side p n
+      if $k le kmax
+        let margin = v(xcore.{$f}.t{$side}{$k}) - @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
+        let worst = vecmin(margin[840,4360])
+        if worst lt tail_margin
+          let tail_margin = worst
+          set tail_worst = "$f tail $k$side"
+        end
+      end
+    end
+  end
+  let kmax = 6
+end
+echo "lowest tail margin in $tail_worst"
+let tail_margin_mv = 1000 * tail_margin
+echo "tail_margin_min_mv = $&tail_margin_mv"
+.endc
+.end

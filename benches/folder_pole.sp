@@ -1,0 +1,118 @@
+fine core pole with ring and preamp loads
+.include $ROOT/spice/fine_core.spice
+
+* stand-in for a fine preamp input, two W=4 L=0.5 gates a side and its tail,
+* drains at vdd because resistor loads here stall the DC sweep at slow_cold
+.subckt preamp_load vdd vss vbn inp inn
+xm1 vdd inp tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 vdd inp tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 vdd inn tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 vdd inn tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 W=72 L=2 nf=36 ad=10.44 as=11.02 pd=82.44 ps=87.02
+.ends preamp_load
+
+* supply and bias
+vdd vdd 0 {vdd}
+vcore vdd vddc 0
+iref vdd iref 20u
+xbias vdd 0 iref vbn bias_gen
+
+* differential input at p = 32 through 50 ohm per side
+vsp sp 0 dc 1.0 ac 0.5
+vsn sn 0 dc 1.0 ac 0.5 180
+rsp sp vinp 50
+rsn sn vinn 50
+
+* ladder taps, 4 LSB apart from p = -16
+vr0 r0 0 {1.0 + -48 * 7.8125m}
+vr1 r1 0 {1.0 + -44 * 7.8125m}
+vr2 r2 0 {1.0 + -40 * 7.8125m}
+vr3 r3 0 {1.0 + -36 * 7.8125m}
+vr4 r4 0 {1.0 + -32 * 7.8125m}
+vr5 r5 0 {1.0 + -28 * 7.8125m}
+vr6 r6 0 {1.0 + -24 * 7.8125m}
+vr7 r7 0 {1.0 + -20 * 7.8125m}
+vr8 r8 0 {1.0 + -16 * 7.8125m}
+vr9 r9 0 {1.0 + -12 * 7.8125m}
+vr10 r10 0 {1.0 + -8 * 7.8125m}
+vr11 r11 0 {1.0 + -4 * 7.8125m}
+vr12 r12 0 {1.0 + 0 * 7.8125m}
+vr13 r13 0 {1.0 + 4 * 7.8125m}
+vr14 r14 0 {1.0 + 8 * 7.8125m}
+vr15 r15 0 {1.0 + 12 * 7.8125m}
+vr16 r16 0 {1.0 + 16 * 7.8125m}
+vr17 r17 0 {1.0 + 20 * 7.8125m}
+vr18 r18 0 {1.0 + 24 * 7.8125m}
+vr19 r19 0 {1.0 + 28 * 7.8125m}
+vr20 r20 0 {1.0 + 32 * 7.8125m}
+vr21 r21 0 {1.0 + 36 * 7.8125m}
+vr22 r22 0 {1.0 + 40 * 7.8125m}
+vr23 r23 0 {1.0 + 44 * 7.8125m}
+vr24 r24 0 {1.0 + 48 * 7.8125m}
+
+xcore vddc 0 vbn vinp vinn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
++ s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n fine_core
+
+* one fine preamp on every tap
+xload0 vdd 0 vbn s0p s0n preamp_load
+xload1 vdd 0 vbn s1p s1n preamp_load
+xload2 vdd 0 vbn s2p s2n preamp_load
+xload3 vdd 0 vbn s3p s3n preamp_load
+xload4 vdd 0 vbn s4p s4n preamp_load
+xload5 vdd 0 vbn s5p s5n preamp_load
+xload6 vdd 0 vbn s6p s6n preamp_load
+xload7 vdd 0 vbn s7p s7n preamp_load
+xload8 vdd 0 vbn s8p s8n preamp_load
+xload9 vdd 0 vbn s9p s9n preamp_load
+xload10 vdd 0 vbn s10p s10n preamp_load
+xload11 vdd 0 vbn s11p s11n preamp_load
+xload12 vdd 0 vbn s12p s12n preamp_load
+xload13 vdd 0 vbn s13p s13n preamp_load
+xload14 vdd 0 vbn s14p s14n preamp_load
+xload15 vdd 0 vbn s15p s15n preamp_load
+
+.control
+set num_threads=1
+let tau_max = 0
+let gain_min = 100
+
+* run AC at the middle crossing of each folder, p = 32, 36, 40 and 44
+foreach f 0 4 8 12
+  let vd = $f * 15.625m
+  let vp = 1.0 + vd / 2
+  let vn = 1.0 - vd / 2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  ac dec 40 10Meg 100G
+  let h = (v(s{$f}p) - v(s{$f}n)) / (v(vinp) - v(vinn))
+  let mag = abs(h)
+  let freq = real(frequency)
+  let gain = mag[0]
+  let edge = gain / sqrt(2)
+  let k = 0
+  while mag[k] gt edge
+    let k = k + 1
+  end
+  let km = k - 1
+  let f3 = freq[km] * exp(ln(freq[k] / freq[km]) * (mag[km] - edge) / (mag[km] - mag[k]))
+  let tau = 1e12 / (2 * pi * f3)
+  echo "gain_s{$f} = $&gain"
+  echo "tau_s{$f}_ps = $&tau"
+  if tau gt tau_max
+    let tau_max = tau
+  end
+  if gain lt gain_min
+    let gain_min = gain
+  end
+
+  * input capacitance per side from the current into vinp
+  if $f eq 0
+    let cin = imag(i(vsp) / v(vinp)) / (2 * pi * freq)
+    let cin_ff = -1e15 * cin[40]
+    echo "input_cap_ff = $&cin_ff"
+  end
+end
+echo "gain_min = $&gain_min"
+echo "tau_max_ps = $&tau_max"
+.endc
+.end

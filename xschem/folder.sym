@@ -1,0 +1,69 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -20 80 -20 80 300 -80 300 -80 -20 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
+T {vdd} 75 -6 0 1 0.15 0.15 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+T {vss} 75 14 0 1 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vbn dir=in}
+T {vbn} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vinp dir=in}
+T {vinp} -75 14 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vinn dir=in}
+T {vinn} -75 34 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=refp0 dir=in}
+T {refp0} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=refp1 dir=in}
+T {refp1} -75 74 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=refp2 dir=in}
+T {refp2} -75 94 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=refp3 dir=in}
+T {refp3} -75 114 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=refp4 dir=in}
+T {refp4} -75 134 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=refp5 dir=in}
+T {refp5} -75 154 0 0 0.15 0.15 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=refn0 dir=in}
+T {refn0} -75 174 0 0 0.15 0.15 {}
+L 4 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=refn1 dir=in}
+T {refn1} -75 194 0 0 0.15 0.15 {}
+L 4 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=refn2 dir=in}
+T {refn2} -75 214 0 0 0.15 0.15 {}
+L 4 -100 240 -80 240 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=refn3 dir=in}
+T {refn3} -75 234 0 0 0.15 0.15 {}
+L 4 -100 260 -80 260 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=refn4 dir=in}
+T {refn4} -75 254 0 0 0.15 0.15 {}
+L 4 -100 280 -80 280 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=refn5 dir=in}
+T {refn5} -75 274 0 0 0.15 0.15 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=outp dir=out}
+T {outp} 75 34 0 1 0.15 0.15 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=outn dir=out}
+T {outn} 75 54 0 1 0.15 0.15 {}
+T {@symname} -80 -40 0 0 0.25 0.25 {}
+T {@name} -80 305 0 0 0.2 0.2 {}
