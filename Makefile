@@ -69,3 +69,8 @@ test: build
 
 signoff: build
 	signoff run signoff/safefold.toml
+
+# build, then convert a 110% test tone at the typical corner
+.PHONY: tone
+tone: build
+	signoff sim signoff/safefold.toml convert --corner tt

@@ -1,15 +1,6 @@
 fine core crossings at full input slope
 .include $ROOT/spice/fine_core.spice
 
-* stand-in for a fine preamp input, two W=4 L=0.5 gates a side and its tail,
-* drains at vdd because resistor loads here stall the DC sweep at slow_cold
-.subckt preamp_load vdd vss vbn inp inn
-xm1 vdd inp tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 vdd inp tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 vdd inn tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 vdd inn tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 W=72 L=2 nf=36 ad=10.44 as=11.02 pd=82.44 ps=87.02
-.ends preamp_load
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -53,23 +44,23 @@ vr24 r24 0 {1.0 + 48 * 7.8125m}
 xcore vdd 0 vbn vinp vinn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
 + s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n fine_core
 
-* one fine preamp on every tap
-xload0 vdd 0 vbn s0p s0n preamp_load
-xload1 vdd 0 vbn s1p s1n preamp_load
-xload2 vdd 0 vbn s2p s2n preamp_load
-xload3 vdd 0 vbn s3p s3n preamp_load
-xload4 vdd 0 vbn s4p s4n preamp_load
-xload5 vdd 0 vbn s5p s5n preamp_load
-xload6 vdd 0 vbn s6p s6n preamp_load
-xload7 vdd 0 vbn s7p s7n preamp_load
-xload8 vdd 0 vbn s8p s8n preamp_load
-xload9 vdd 0 vbn s9p s9n preamp_load
-xload10 vdd 0 vbn s10p s10n preamp_load
-xload11 vdd 0 vbn s11p s11n preamp_load
-xload12 vdd 0 vbn s12p s12n preamp_load
-xload13 vdd 0 vbn s13p s13n preamp_load
-xload14 vdd 0 vbn s14p s14n preamp_load
-xload15 vdd 0 vbn s15p s15n preamp_load
+* the real fine preamp on every tap; its latch gates are left off
+xload0 vdd 0 vbn s0p s0n pre0p pre0n preamp
+xload1 vdd 0 vbn s1p s1n pre1p pre1n preamp
+xload2 vdd 0 vbn s2p s2n pre2p pre2n preamp
+xload3 vdd 0 vbn s3p s3n pre3p pre3n preamp
+xload4 vdd 0 vbn s4p s4n pre4p pre4n preamp
+xload5 vdd 0 vbn s5p s5n pre5p pre5n preamp
+xload6 vdd 0 vbn s6p s6n pre6p pre6n preamp
+xload7 vdd 0 vbn s7p s7n pre7p pre7n preamp
+xload8 vdd 0 vbn s8p s8n pre8p pre8n preamp
+xload9 vdd 0 vbn s9p s9n pre9p pre9n preamp
+xload10 vdd 0 vbn s10p s10n pre10p pre10n preamp
+xload11 vdd 0 vbn s11p s11n pre11p pre11n preamp
+xload12 vdd 0 vbn s12p s12n pre12p pre12n preamp
+xload13 vdd 0 vbn s13p s13n pre13p pre13n preamp
+xload14 vdd 0 vbn s14p s14n pre14p pre14n preamp
+xload15 vdd 0 vbn s15p s15n pre15p pre15n preamp
 
 .control
 set num_threads=1

@@ -1,0 +1,184 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below gives the failing case, its
+severity, the fix that went into the plan, and the test or run that would show
+the fault if it came back. Findings DR-1 to DR-10 come from that review. The
+findings marked N were met while the first cut was built and simulated, and
+they are listed here with the same columns. Figures are from schematic runs.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - A fold with no outer neighbour moves 2 to 3 LSB inward at fast_hot,
+       because a pair one fold away is only about 90% switched.
+     - serious
+     - A dummy fold 16 LSB beyond each end fold, the ladder extended to
+       p = -16 and 80, and coarse comparators A, B and C in a cycle code for
+       the flags.
+     - ``benches/fine_core_dc.sp`` prints the eight end crossings against the
+       line through the interior ones (row ``end_crossings``, every corner;
+       0.27 LSB at tt, 0.29 at fast_hot). ``tb/encoder_tb.sv`` sweeps the
+       input from -150% to +150% of full scale. The transfer rows.
+   * - DR-2
+     - A plain NMOS follower cannot hold mid at 1.0 V at 1.62 V, and a 50 mV
+       miss halves the quad slope.
+     - serious
+     - A PMOS source follower with its well on its source, biased by a matched
+       diode-connected replica from the sensed common mode.
+     - ``benches/headroom.sp`` prints mid minus the input common mode over a
+       110% input at codes 8 and 15 (row ``mid_tracking``, every corner) and
+       the follower margin (row ``follower_headroom``).
+   * - DR-3
+     - The beat budget had no quantization line, and a 120 ps folder pole at a
+       gain of 0.7 is not reachable with the real load.
+     - serious
+     - Rebudgeted: quantization 0.56 LSB, static 0.35, pole 0.15 (220 ps at a
+       gain of 0.7), skew 0.2, margin 0.24.
+     - ``tests/meas/beat_error.sh`` checks an ideal 6-bit record (0.54 LSB).
+       ``benches/folder_pole.sp`` prints gain and time constant with the real
+       load (rows ``folder_gain`` and ``folder_tau``). See N-1.
+   * - DR-4
+     - Small tails and narrow loads give a fold sigma of 10 to 19 mV and a
+       missing code in 6 to 73% of samples.
+     - serious
+     - Budget lines for tails (100 um2 or more, L of 1 um or more), loads
+       (5.73 um wide) and resistors.
+     - Covered later by a 40-seed folder run at slow_cold. The untrimmed bench
+       exists and its row is unmet (see N-5).
+   * - DR-5
+     - ss with low-resistance resistors lowers the folder gain and raises the
+       referred comparator offset, which slow_cold hides.
+     - serious
+     - The offset budget is set at ss, -20 C, res low.
+     - Covered later by a recorded make target running the untrimmed bench at
+       ss, res low, 1.62 V, -20 C.
+   * - DR-6
+     - Judging against an ideal 1.00 V converter gives wrong flags near the
+       range ends on a converter whose full scale drifts by design.
+     - serious
+     - The convert judge fits gain, offset and delay, and counts a flag as
+       wrong only more than 2 LSB from the edge or against its own code.
+     - ``tests/meas/convert_judge.sh``: records at +2% and -2% full scale and
+       with 0.75 LSB INL give no error, a planted 32 LSB error counts once, a
+       stuck ovf counts, and missing or garbled records fail.
+   * - DR-7
+     - Headroom was budgeted at a fixed lowest gate, but the ladder ends move
+       with code, resistor corner and temperature.
+     - moderate
+     - Headroom budgeted at the moved ladder ends and a 110% input.
+     - ``benches/headroom.sp`` sweeps codes 8 and 15 with a 110% input. The
+       trim source and sink are not reported yet.
+   * - DR-8
+     - With q >= 8 the coarse correction holds only 7.5 LSB late.
+     - moderate
+     - r = R - 1 when q >= 9.
+     - ``tb/encoder_tb.sv`` moves each coarse threshold by 8 LSB both ways
+       (no error allowed) and by 9 LSB (errors required). See N-2.
+   * - DR-9
+     - The sign-off run takes 50 to 65 minutes and a fault aimed at the yield
+       row times out.
+     - moderate
+     - Latch offsets by bisection, DC-only trim transfers, faults on short
+       rows.
+     - Covered later by the per-run seconds of report.json in the README.
+   * - DR-10
+     - The trim leaves full scale up to 1.7% off, and the model's error was not
+       bounded.
+     - moderate
+     - The model's full scale matches the transistors' within 0.2%.
+     - Covered later, when the model exists, by the trim bench printing both
+       full scales at all nine points.
+
+Findings of the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - N-1
+     - Each quad pair sees half of Vd, so adjacent folds are 125 mV apart at
+       the pair and overlap. Over quad widths of 16 to 48 um and three loads
+       the gain-to-time-constant ratio stayed near 1.1e-3 per ps, so a gain of
+       0.7 needs about 640 ps. The cut reaches a gain of 0.22 at slow_cold
+       (0.086 at fast_hot), which multiplies the referred comparator offset,
+       and with the real fine preamps on the ring its time constant is 271 ps
+       at slow_cold.
+     - serious
+     - None yet. The budget of DR-3 and the offset budget must be revisited.
+     - Rows ``folder_gain`` and ``folder_tau``, unmet and pending.
+   * - N-2
+     - The outer sides of coarse C hold about 6.5 LSB, not 8, because the fine
+       crossings 8 LSB beyond the range sit 1.3 to 1.5 LSB inward.
+     - moderate
+     - None in the decoder, because the same fine half serves B. The coarse
+       comparators are held to 6 LSB.
+     - Two listed misses in ``tb/encoder_tb.sv``, row ``coarse_thresholds``.
+   * - N-3
+     - At slow_cold with a 110% input the lowest quad source sits near 0.1 V,
+       and the folder tails lose 27 mV of saturation.
+     - serious
+     - None yet. A lower mirror density lowers Vdsat by about 40 mV.
+     - Row ``tail_headroom``, unmet and pending.
+   * - N-4
+     - folder_a's odd quad count leaves one switched tail whose C dV/dt is not
+       cancelled. At full slope it moved folder_a's crossing by 0.79 LSB at tt.
+     - serious
+     - A half-size pair that is always on, with opposite polarity, in
+       folder_a. The shift is now -0.08 LSB at tt.
+     - ``benches/fine_core_slew.sp`` (row ``slew_offset``, tt).
+   * - N-5
+     - Before trim, 3 mismatch samples at slow_cold showed 1 to 4 missing
+       codes each, with DNL of 1.4 to 2.2 LSB.
+     - serious
+     - None yet. Follows from N-1 and from offsets not yet sized to DR-4.
+     - Row ``no_missing_code_yield``, unmet and pending.
+   * - N-6
+     - No bench puts the extracted fine core back, so every row can pass on
+       the schematic while the layout adds skew.
+     - serious
+     - Once the fine core is drawn, every transistor bench and the model's
+       block runs take the extracted netlist, and a missing extraction fails.
+     - Listed as pending (``extracted_fine_core``) until the layout exists.
+   * - N-7
+     - Without a stated trim code, convert runs at code 8, where the 110% sine
+       never reaches over-range at slow_cold.
+     - moderate
+     - The convert judge fails unless the record holds samples due overflow
+       and due underflow. Convert and beat will run at the code picked at
+       27 C once the procedure exists.
+     - ``tests/meas/convert_judge.sh`` (the in-range record must fail).
+       Running at the picked code is pending (``trim_procedure``).
+   * - N-8
+     - Full scale at code 8 moves from +1.9% at 1.62 V to +4.3% at 1.98 V at
+       tt, so one code may not hold the 2% row at every supply.
+     - serious
+     - None yet.
+     - Row ``full_scale``, pending.
+   * - N-9
+     - The dummy folds have no outer neighbour of their own. At fast_hot the
+       crossing of folder D's dummy at p = -4 moves about 4 LSB inward, the
+       interpolated signals S13 to S15 stay positive just above p = 0, and
+       codes 0 to 3 decode as up to code 4 (DNL 2.1 LSB at code 3). The
+       in-range end crossings are still within 0.3 LSB.
+     - serious
+     - None yet.
+     - Rows ``dnl`` and ``inl`` at fast_hot, pending.
+

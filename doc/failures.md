@@ -1,0 +1,46 @@
+# Design failures
+
+Each note gives what failed, its cause and its fix. All runs were on schematics.
+
+## Reference path
+
+- **Follower with no room.** The replica and follower were first pfet_01v8, whose threshold near 1 V put the replica gate below ground and mid 200 mV high. They are pfet_01v8_lvt now.
+- **mid 35 mV below the common mode.** The follower ran at a lower current density than its replica and at a larger Vds, with L = 0.5 um. L = 1 um on both, L = 2 um on the PMOS mirrors, and a matched density brought the error within 13 mV at the three corners.
+- **Trim DAC ratios off by 20%.** Mirror fingers 3.8 um wide carry more per micron than the 2 um fingers of the bias diode. Every mirror is now built of 2 um fingers at L = 2 um.
+- **Ladder span 30% high.** The res_high_po heads add about 80 ohm to each segment. The segment length was set from the measured head and body resistance.
+- **Tail Vdsat near 0.25 V.** The first bias diode (W = 4 um) ran at 5 uA/um. It is 16 um (eight fingers) now, and every tail is a multiple of its fingers.
+
+## Fine core
+
+- **No folding.** W = 8.4 um, L = 0.4 um quads in moderate inversion gave almost no fold output, because adjacent folds cancelled. The quads are W = 32 um, L = 0.35 um now.
+- **Interior crossing errors near 1.9 LSB.** Ring segments of 850 ohm made the interpolated taps lag by about 90 ps. They are 184 ohm now.
+- **Floating ring bodies.** interp_ladder had no vss port, so the resistor bodies floated and every DC point went through gmin stepping. The port was added.
+- **folder_a crossing moved 0.79 LSB at full slope.** Its odd quad count leaves one tail charge uncancelled. A half-size pair that is always on now cancels it.
+
+## Comparators
+
+- **Tails at a quarter of their current.** The preamp tail was sized against the old bias diode. Tails are now finger multiples of the present diode.
+- **Decisions that followed the last result.** The NAND latch loads the StrongARM outputs differently in each state, which gave an offset over 12 mV. Two inverters per side now buffer the StrongARM outputs.
+- **Coarse B and C offset of about 100 mV.** The balance-mirror drains sat on outp alone, so the latch kickback became a differential offset. The balance current now flows through lvt devices with matching off devices on outn.
+- **C thresholds lost at p = 0 and 64.** A balance device on vinp alone starved its tail at a low input. The balance tail now has two devices, gated by vinp and vinn.
+
+## Encoder and measurements
+
+- **Icarus refused the measurement code.** It has no unpacked structs, so the measurements are built with Verilator.
+- **Keywords as names.** `edge`, `before` and `after` are SystemVerilog keywords and were renamed.
+- **Transfer lost its row count.** A Verilator `--timing` loop that read the file and waited on clock edges in the same pass ended with a count of zero. The file is now read first and decoded in a second loop.
+- **Fit pulled by a planted error.** A single sample 32 LSB off moved the least-squares fit. The judge now fits twice, the second time without samples over 2 LSB from the first fit.
+- **Stuck flag stopped the judge.** Flagged samples were left out of the fit, so a record with ovf stuck high had nothing to fit. The fit now takes codes 1 to 62 whatever their flags.
+- **vlnggen output name.** With .sv sources vlnggen wrote a file named `.so`. The make rule renames it.
+- **vlnggen options.** ngspice read `--top-module` as its own option. The call is `ngspice -- vlnggen ...`.
+- **Reset test missed an input register without reset.** It now checks the first clock edge after release while the inputs are still unknown.
+
+## Benches
+
+- **DC sweep of the whole analog path never converged.** The SR latches and the precharged StrongARM latches are bistable, so every point fell back to a transient operating point and the run timed out. DC benches now stop at the latch inputs (safefold_front).
+- **Trim sweeps did not reach overflow.** At code 15 full scale is 1.24 V. The trim sweeps run over +-0.7 V.
+- **ngspice vectors lost between analyses.** A vector made by `let` belongs to the plot of its analysis. Values that must outlive an analysis are kept in `set` variables.
+- **ngspice variable names.** `$name.suffix` reads `name.suffix` as the variable. The form `{$name}.suffix` works, `${name}` does not.
+- **`<` and `>` in ngspice `let` and `if`** are read as redirection. Use `lt` and `gt`.
+- **Supply current from an operating point.** The SR latches sit metastable in a plain `op` and draw crowbar current. Currents are read from transients.
+- **`tran 1p`** also sets the largest step to 1 ps. The benches give a coarser step.
