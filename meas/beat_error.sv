@@ -12,9 +12,7 @@ module beat_error;
   int peak_sample, flagged;
 
   initial begin
-    if (!$value$plusargs("data=%s", path) || !$value$plusargs("vdd=%f", vdd) ||
-        !$value$plusargs("frequency=%f", frequency) || !$value$plusargs("rate=%f", rate) ||
-        !$value$plusargs("phase=%f", phase) || !$value$plusargs("skip=%d", skip)) begin
+    if (!read_settings(path, vdd, frequency, rate, phase, skip)) begin
       $display("beat_error: needs +data +vdd +frequency +rate +phase +skip");
       $fatal(1);
     end

@@ -12,9 +12,7 @@ module convert_judge;
   real position, expected, centre;
 
   initial begin
-    if (!$value$plusargs("data=%s", path) || !$value$plusargs("vdd=%f", vdd) ||
-        !$value$plusargs("frequency=%f", frequency) || !$value$plusargs("rate=%f", rate) ||
-        !$value$plusargs("phase=%f", phase) || !$value$plusargs("skip=%d", skip)) begin
+    if (!read_settings(path, vdd, frequency, rate, phase, skip)) begin
       $display("convert_judge: needs +data +vdd +frequency +rate +phase +skip");
       $fatal(1);
     end

@@ -86,6 +86,14 @@ package record_pkg;
     return 1;
   endfunction
 
+  // Settings of a sine-record measurement from its plusargs
+  function automatic bit read_settings(output string path, output real vdd, output real frequency,
+                                       output real rate, output real phase, output int skip);
+    return $value$plusargs("data=%s", path) && $value$plusargs("vdd=%f", vdd) &&
+           $value$plusargs("frequency=%f", frequency) && $value$plusargs("rate=%f", rate) &&
+           $value$plusargs("phase=%f", phase) && $value$plusargs("skip=%d", skip);
+  endfunction
+
   // Unit sine at sample k, shifted by delay (seconds)
   function automatic real stimulus(input int k, input real frequency, input real rate,
                                    input real phase, input real delay);
