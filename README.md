@@ -1,0 +1,146 @@
+# safefold-adc
+
+safefold-adc is a 6-bit, 200 MS/s folding-and-interpolating ADC, built as a hard macro for a SKY130 receiver in a 400 Mb/s PAM4 plastic-optical-fibre link. It sits at the baud-rate front end of the DSP. Four folding amplifiers with dummy end folds, a 32-resistor interpolation ring and 16 fine comparators resolve the folded signals, and three folded coarse comparators set the region and the flags. The 19 StrongARM latches sample the folded signals directly on the rising clock edge, so there is no track-and-hold. A 4-bit binary-weighted trim DAC sets the reference ladder current, and with it full scale, in 3% steps. The SystemVerilog encoder corrects bubbles, counts the cyclic fine code, synchronises it with the coarse region and registers a binary code with overflow and underflow flags.
+
+This is the first cut. Every analog block is transistors on the schematic, the whole macro converts at the typical corner, and every transistor row of the specification has its bench. The model, the SNDR bench and the encoder flow are not built yet. Nothing is drawn yet, and several rows are still unmet (see Status).
+
+## Key parameters
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Resolution | | 6 | | bit |
+| Sample rate | | 200 | | MS/s |
+| Full scale, differential peak-to-peak | | 1.00 | | V |
+| Input common mode | | 1.0 | | V |
+| Supply | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | | 85 | C |
+| Reference current into iref | | 20 | | uA |
+| Trim step, of nominal full scale | | 3 | | % |
+| Trim range (codes 0 to 15) | -24 | | +21 | % |
+| Latency, sample to code | | 1.5 | | clock cycles |
+
+## Block diagram
+
+```
+ vinp,vinn ──┬──────────────────────────────┬──────────────────────────────────┐
+ (50 ohm)    │                              │                                  │
+             ▼                              ▼                                  ▼
+       cm_follower ──mid──► ref_ladder ─taps─► fine_core ──S0..S15──► 16 preamp + latch ──┐
+             ▲              ▲    │           (folder_a, 3 x folder,                       │
+ iref ─► bias_gen ─► trim_dac    │            interp_ladder)                              ├─► encoder ─► code[5:0]
+ trim[3:0] ───────────┘          └─taps p=0,16,32,48,64─► 3 coarse preamp + latch (A,B,C) ─┘   (SV)     ovf, unf
+ clk ─► clock_buffer ──────────────────────────────────────► latches, encoder          rst_n ─┘
+```
+
+Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p = 0 to p = 64 and code k covers p from k to k + 1. Fine comparator m decides the sign of the interpolated signal S(m), which crosses zero at p = m + 16i. Coarse A is high above p = 32, B between 16 and 48, and C between 0 and 64.
+
+## Results
+
+The figures below come from one `signoff run signoff/safefold.toml` of commit `7b9949a`, made by `.ci/run` in a clean clone on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The run ended in SIGNOFF OPEN.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| converts_typical | 0 gross errors | 0 | tt | met |
+| converts | 0 gross errors | 0 at tt and fast_hot; no figure at slow_cold | slow_cold | open, because at code 8 the 110% tone never reaches over-range there and the judge refuses the record |
+| dnl | 0.5 LSB | 2.08 (0.13 at tt) | fast_hot | open |
+| inl | 0.75 LSB | 2.00 (0.47 at tt) | fast_hot | open |
+| missing_codes | 0 | 0 | all | met |
+| monotonic | 0 reversals | 4 (0 at tt) | fast_hot | open |
+| no_missing_code_yield | 0.95 of 40 | 0.10 | slow_cold | open |
+| beat_error | 1.5 LSB | 3.01 (1.49 at tt, 1.02 at slow_cold) | fast_hot | open |
+| model_agreement | 0.3 LSB | not measured, no model | | open |
+| full_scale | +-2% | 18.7% at code 8 (1.9% at tt, 1.62 V) | slow_cold, 1.98 V | open, because the trim procedure is not built |
+| full_scale_untrimmed (printed) | | -11.6% to +18.7% | | stretch |
+| full_scale_drift (printed) | | 3.2% to 5.9% | | stretch |
+| trim_offset | 0.25 LSB | 0.00 | all | met |
+| sndr | 33 dB | not measured, no model | | open |
+| power | 18 mW | 14.96 | tt | met |
+| tail_headroom | 0 mV | -27.3 | slow_cold | open |
+| follower_headroom | 0 mV | 76.2 | slow_cold | met |
+| logic_bench | 0 failures | 0 (2 listed misses) | | met |
+| logic_reset | 0 unknown outputs | 0 | | met |
+| flow_violations, setup_slack, hold_slack | | not measured, no flow | | open |
+
+The project's own rows cover findings of the design review (see `doc/design_review.rst`).
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| end_crossings | 0.5 LSB | 0.30 | slow_cold | met |
+| fold_polarity | 0 | 0 | all | met |
+| folder_gain | 0.7 | 0.086 (0.22 at slow_cold) | fast_hot | open |
+| folder_tau | 220 ps | 271 | slow_cold | open |
+| mid_tracking | 20 mV | 16.0 | slow_cold | met |
+| comparator_decisions | 0 | 0 | all | met |
+| coarse_thresholds | 6 LSB | 1.40 | fast_hot | met |
+| slew_offset | +-0.2 LSB | -0.10 | tt | met |
+
+Seconds of each bench in that run, summed over its runs. report.json gives only the whole check's time (1346 s on 8 cores), so these come from the run folders through `tools/bench_seconds.py`. Each run is one single-threaded ngspice process.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| untrimmed | 40 | 3840 |
+| trim | 9 | 3235 |
+| beat | 3 | 889 |
+| convert | 3 | 690 |
+| power | 1 | 402 |
+| transfer | 3 | 234 |
+| comparator_tb | 3 | 188 |
+| comparator_coarse_tb | 3 | 139 |
+| headroom | 3 | 64 |
+| fine_core_dc | 3 | 57 |
+| fine_core_slew | 1 | 23 |
+| folder_pole | 3 | 3 |
+| encoder_bench | 1 | 0.3, timed apart with the build in place, because a command bench leaves no run folder |
+
+## Status
+
+This cut converts at the typical corner and meets the power, follower headroom, trim offset and logic rows. Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The main open points are the folder gain (0.22 at slow_cold against a budget of 0.7), which makes the untrimmed yield fail, the end crossings of the dummy folds at fast_hot, the folder tail headroom at slow_cold, and the parts not built yet: the trim procedure, the real-number model, the encoder's OpenROAD flow, the fine core layout and the planted faults.
+
+## Pins
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| vdd | supply | | 1.62 to 1.98 V |
+| vss | supply | | ground |
+| vinp, vinn | input | analog | differential input, 1.00 V peak-to-peak at 1.0 V common mode, driven through 50 ohm per side |
+| iref | input | analog | 20 uA reference current into the macro |
+| trim0 to trim3 | input | vdd logic | full-scale trim code, binary, trim3 the MSB; code 8 is nominal |
+| clk | input | vdd logic | 200 MHz sampling clock; the rising edge is the sampling instant |
+| rst_n | input | vdd logic | active-low reset of the encoder; every output is 0 while it is low |
+| code0 to code5 | output | vdd logic | registered binary code, code5 the MSB, valid 1.5 clock cycles after its sample |
+| ovf | output | vdd logic | input above full scale; code reads 63 |
+| unf | output | vdd logic | input below full scale; code reads 0 |
+
+## Commands
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Yosys and the `signoff` command. `signoff` is the project's sign-off tool. It is not part of this repository and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+
+Build everything from source and convert a 110% test tone at the typical corner:
+
+```
+make tone
+```
+
+Run the tests and the whole sign-off (this is what CI runs, about 30 minutes on 8 cores):
+
+```
+make test
+```
+
+`make build` netlists the xschem schematics, compiles the measurements, the co-simulation library and the encoder's gate netlist. `make test-measures` and `make encoder-bench` run the short tests on their own. To simulate one bench at one corner, use `signoff sim signoff/safefold.toml BENCH --corner tt`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `xschem/cells/` | leaf cell descriptions, each device with the reason for its size |
+| `xschem/` | xschem schematics and symbols, written from the descriptions by `tools/schgen.py` |
+| `spice/` | hand-written subcircuits above the leaves, up to `safefold_adc` |
+| `rtl/` | encoder and its d_cosim wrapper |
+| `meas/` | SystemVerilog measurements: convert judge, beat error, DC transfer |
+| `benches/` | ngspice decks of the sign-off benches, with their post scripts |
+| `tb/`, `tests/` | encoder bench and reset test, tests of the measurements, test inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design failure notes |
+
+The schematics in `xschem/` are generated files. Edit the `.cell` description and run `make`.
