@@ -62,10 +62,11 @@ cw_qa qa 0 5f
 cw_qb qb 0 5f
 cw_qc qc 0 5f
 
+.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/comparator_coarse.spice
 
 * start every SR latch with q low, because a failed operating point leaves them metastable
-.ic v(qa)=0 v(xa.xsr.qb)={vdd} v(qb)=0 v(xb.xsr.qb)={vdd} v(qc)=0 v(xc.xsr.qb)={vdd}
+.ic v(qa)=0 v(xa.xstage.xsr.qb)={vdd} v(qb)=0 v(xb.xstage.xsr.qb)={vdd} v(qc)=0 v(xc.xstage.xsr.qb)={vdd}
 
 .save v(vdd) v(clk_cmp) v(qa) v(qb) v(qc) v(position) v(vinp) v(vinn)
 .save i(vsense_a) i(vsense_b) i(vsense_c) i(vsupply_a) i(vsupply_b) i(vsupply_c)

@@ -96,7 +96,7 @@ xs16 vlatch 0 ln16 lp16 lq16 sr_latch
 .include $ROOT/spice/comparator.spice
 
 * start every SR latch with q low, because a failed operating point leaves them metastable
-.ic v(q1)=0 v(xc1.xsr.qb)={vdd} v(q2)=0 v(xc2.xsr.qb)={vdd} v(q3)=0 v(xc3.xsr.qb)={vdd}
+.ic v(q1)=0 v(xc1.xstage.xsr.qb)={vdd} v(q2)=0 v(xc2.xstage.xsr.qb)={vdd} v(q3)=0 v(xc3.xstage.xsr.qb)={vdd}
 .ic v(lq1)=0 v(lq2)=0 v(lq3)=0 v(lq4)=0 v(lq5)=0 v(lq6)=0 v(lq7)=0 v(lq8)=0
 .ic v(lq9)=0 v(lq10)=0 v(lq11)=0 v(lq12)=0 v(lq13)=0 v(lq14)=0 v(lq15)=0 v(lq16)=0
 

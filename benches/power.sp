@@ -6,7 +6,7 @@ Power of the analog path and the gate-level encoder
 .include $ROOT/build/logic/encoder_gates.spice
 .include $ROOT/spice/fine_core.spice
 .include $ROOT/spice/safefold_front.spice
-.include $ROOT/spice/comparator_latch.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/safefold_analog.spice
 
 * one supply for analog and encoder

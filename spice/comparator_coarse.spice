@@ -2,12 +2,10 @@
 
 .subckt comparator_coarse vdd vss vbn clk vinp vinn refp0 refn0 refp1 refn1 q
 xpreamp vdd vss vbn vinp vinn refp0 refn0 refp1 refn1 ap an preamp_coarse
-xlatch vdd vss clk ap an outp outn strongarm
-xsr vdd vss outn outp q sr_latch
+xstage vdd vss clk ap an q comparator_latch
 .ends comparator_coarse
 
 .subckt comparator_coarse_mid vdd vss vbn clk vinp vinn refp refn q
 xpreamp vdd vss vbn vinp vinn refp refn ap an preamp_coarse_mid
-xlatch vdd vss clk ap an outp outn strongarm
-xsr vdd vss outn outp q sr_latch
+xstage vdd vss clk ap an q comparator_latch
 .ends comparator_coarse_mid

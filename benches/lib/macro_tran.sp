@@ -1,7 +1,7 @@
 * whole macro for transients
 .include $ROOT/spice/fine_core.spice
 .include $ROOT/spice/safefold_front.spice
-.include $ROOT/spice/comparator_latch.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/safefold_analog.spice
 .include $ROOT/spice/safefold_adc.spice
 
