@@ -36,7 +36,7 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `signoff run signoff/safefold.toml` of commit `7b9949a`, made by `.ci/run` in a clean clone on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The run ended in SIGNOFF OPEN.
+The figures below come from one `signoff run signoff/safefold.toml` of commit `a0a7384`, made by `.ci/run` in a clean clone on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The run ended in SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -74,22 +74,22 @@ The project's own rows cover findings of the design review (see `doc/design_revi
 | coarse_thresholds | 6 LSB | 1.40 | fast_hot | met |
 | slew_offset | +-0.2 LSB | -0.10 | tt | met |
 
-Seconds of each bench in that run, summed over its runs. report.json gives only the whole check's time (1346 s on 8 cores), so these come from the run folders through `tools/bench_seconds.py`. Each run is one single-threaded ngspice process.
+Seconds of each bench in that run, summed over its runs. report.json gives only the whole check's time (2025 s on 8 cores), so these come from the run folders through `tools/bench_seconds.py`. Each run is one single-threaded ngspice process.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| untrimmed | 40 | 3840 |
-| trim | 9 | 3235 |
-| beat | 3 | 889 |
-| convert | 3 | 690 |
-| power | 1 | 402 |
-| transfer | 3 | 234 |
-| comparator_tb | 3 | 188 |
-| comparator_coarse_tb | 3 | 139 |
-| headroom | 3 | 64 |
-| fine_core_dc | 3 | 57 |
-| fine_core_slew | 1 | 23 |
-| folder_pole | 3 | 3 |
+| untrimmed | 40 | 6000 |
+| trim | 9 | 4663 |
+| beat | 3 | 1714 |
+| convert | 3 | 1380 |
+| power | 1 | 496 |
+| transfer | 3 | 373 |
+| comparator_tb | 3 | 257 |
+| comparator_coarse_tb | 3 | 174 |
+| headroom | 3 | 83 |
+| fine_core_dc | 3 | 76 |
+| fine_core_slew | 1 | 31 |
+| folder_pole | 3 | 4 |
 | encoder_bench | 1 | 0.3, timed apart with the build in place, because a command bench leaves no run folder |
 
 ## Status
