@@ -3,23 +3,15 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
-CELLS := $(basename $(notdir $(wildcard xschem/cells/*.cell)))
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
 
-.PHONY: all schematics netlists clean
-.SECONDARY: $(SCHEMATICS) $(CELLS:%=xschem/%.sym)
+.PHONY: all netlists clean
 
 all: netlists
 
-schematics: $(SCHEMATICS)
-
 netlists: $(NETLISTS)
-
-# schematic and symbol from the cell description
-xschem/%.sch xschem/%.sym: xschem/cells/%.cell tools/schgen.py
-	$(PYTHON) tools/schgen.py $< xschem
 
 # xschem needs a writable HOME with .xschem in it
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

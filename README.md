@@ -133,8 +133,7 @@ make test
 
 | Path | Contents |
 |---|---|
-| `xschem/cells/` | leaf cell descriptions, each device with the reason for its size |
-| `xschem/` | xschem schematics and symbols, written from the descriptions by `tools/schgen.py` |
+| `xschem/` | leaf cells as xschem schematics and symbols, each device with the reason for its size beside it |
 | `spice/` | hand-written subcircuits above the leaves, up to `safefold_adc` |
 | `rtl/` | encoder and its d_cosim wrapper |
 | `meas/` | SystemVerilog measurements: convert judge, beat error, DC transfer |
@@ -143,4 +142,4 @@ make test
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |
 
-The schematics in `xschem/` are generated files. Edit the `.cell` description and run `make`.
+The schematics in `xschem/` are the sources of the leaf cells. Edit them in xschem, and `make` netlists them.
