@@ -1,6 +1,7 @@
 Headroom of folder tails and midpoint follower over a 110% input
 .param code=8
 .include $ROOT/benches/lib/macro_dc.sp
+.param ramp_from=-0.55 ramp_to=0.55 ramp_time=4u
 .control
 set num_threads=1
 
@@ -18,14 +19,16 @@ save @m.xdut.xfollow.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfollow.xmp3.msk
 save @m.xdut.xfollow.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfollow.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 save v(xdut.r12) v(vinp) v(vinn)
 
-* codes 8 and 15, input over 110% of full scale
+* codes 8 and 15, input ramped slowly over 110% of full scale
+* A DC sweep would solve a whole operating point at each point in signoff's
+* HSPICE mode, so the input is a 4 us ramp and each point starts from the last.
 let tail_worst = 10
 let follower_worst = 10
 let mid_worst = 0
 foreach trim 8 15
   alterparam code=$trim
   reset
-  dc vd -0.55 0.55 11m
+  tran 20n 4u 0 20n
   foreach folder fa fb fc fd
     foreach tail 0p 0n 1p 1n 2p 2n 3p 3n 4p 4n 5p 5n 6p 6n
       let margin = vecmin(@m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vdsat])

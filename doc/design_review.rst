@@ -182,3 +182,139 @@ Findings of the first cut
      - None yet.
      - Rows ``dnl`` and ``inl`` at fast_hot, pending.
 
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists and the latch-input sweeps
+of a clean-clone sign-off run at tt, slow_cold and fast_hot. The plan was then
+revised (Folding amplifier, Budgets, Benches) and reviewed once more by hand
+calculation (RV-1 to RV-4). The covering test of each finding is the one that
+would show it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - FC-1
+     - The folds are near-sines. Folder gain at a crossing is 0.22 at
+       slow_cold, 0.15 at tt and 0.086 at fast_hot, against 0.7, because the
+       quads run in moderate inversion and the loads carry all the DC. Through
+       that gain the comparator offsets give an adjacent-edge sigma of
+       0.73 LSB and a yield of 0.10.
+     - serious
+     - Quads in weak inversion, the DC part of the fold currents taken by
+       ratioed sources, a common-gate device per output with about 0.2 mA
+       standing, and the ring segment chosen for gain.
+     - ``benches/folder_pole.sp`` prints gain and time constant at every
+       tap's crossing with the real preamps (rows ``folder_gain``,
+       ``folder_gain_hot`` and ``folder_tau``). Row ``no_missing_code_yield``.
+   * - FC-2
+     - At fast_hot the uncancelled residual beyond the last dummy fold moves
+       folder D's dummy crossing about 5 LSB inward, so codes 0 to 3 decode
+       wrongly (DNL 2.08 LSB, 4 reversals), while ``end_crossings`` passed
+       because it judged only the in-range crossings.
+     - serious
+     - Sharp folds (FC-1), and the fine core bench judges every crossing
+       from p = -8 to 72.
+     - ``benches/fine_core_dc.sp`` (row ``end_crossings`` over p = -8 to 72,
+       and ``dnl_lsb`` of the fine core's own crossings, the locked row of
+       ``signoff/fine_core.toml``). Rows ``dnl``, ``inl`` and ``monotonic``.
+   * - FC-3
+     - Latch offsets are in no bench. The 0.8 um2 StrongARM pair (about 5 mV)
+       adds about 3.8 mV input-referred through the first cut's gains.
+     - serious
+     - The transfer and untrimmed benches find each latch's offset by
+       bisection on the latches of the same run, driven at the preamp's output
+       common mode and resistance, and decide with it.
+     - ``benches/transfer.sp`` and ``benches/untrimmed.sp`` print the latch
+       part beside the figures. ``tests/meas/transfer.sh`` checks the offset
+       input with known answers.
+   * - FC-4
+     - The sign-off took about 15,000 CPU seconds, so it would not finish
+       within CI's 120 minutes on a 2-core machine.
+     - serious
+     - A budget of 9,000 CPU seconds for the whole run, faults and extraction
+       included. DC transfers as slow ramps with interpolated crossings, trim
+       ramps in windows around the edges that the procedure reads.
+     - The seconds of each bench in the README, from the clean-clone run.
+   * - FC-5
+     - Full scale at code 8 moves from +1.9% at 1.62 V to +4.3% at 1.98 V, so
+       one code cannot hold 2% at every supply.
+     - serious
+     - The ladder current may move 0.5% at most from 1.62 to 1.98 V.
+     - ``benches/trim_supply.sp`` prints the ladder current at three supplies.
+       Row ``full_scale`` at 1.62, 1.8 and 1.98 V with the picked code.
+   * - FC-6
+     - The rows after trim ran at code 8, where a 110% tone never reaches
+       over-range at slow_cold.
+     - moderate
+     - The trim procedure, a SystemVerilog tester sequence, picks the code at
+       27 C and 1.8 V at the bench's process corner, and every bench that
+       judges a trimmed part runs it first.
+     - ``tests/meas/trim_procedure.sh`` (known answers, a missing or garbled
+       ramp fails). Rows ``full_scale``, ``converts``, ``dnl`` and ``beat_error``.
+   * - FC-7
+     - The leaf schematics were written by a private tool from a private
+       format, so a designer edited a file that no tool of the field reads.
+     - moderate
+     - The xschem schematics are the sources. The writer and its format were
+       removed.
+     - ``make netlists`` netlists the schematics that are committed.
+   * - FC-8
+     - Every DC point at -20 C went through dynamic gmin stepping, so a cold
+       sweep took 281 s against 12 s at tt.
+     - serious
+     - See the note below the table. The culprits found in the circuit were
+       fixed, and the DC transfers run as slow ramps.
+     - The gmin notes in the run logs of the cold benches, and the seconds of
+       each bench in the README.
+   * - RV-1
+     - Gain, time constant and tap skew cannot all be met with a plain ring:
+       10 ps of skew needs segments that load the folders to a gain near 0.36.
+     - serious
+     - A series res_high_po resistor in front of each preamp equalises the
+       delays, so the segment is chosen for gain.
+     - ``benches/folder_pole.sp`` prints the skew across the 16 preamp inputs
+       (row ``tap_skew``).
+   * - RV-2
+     - With DC subtraction leaving about 110 uA, the common-gate device's 1/gm
+       is about 250 ohm and it cuts off on a fold's plateau at 1.98 V.
+     - serious
+     - About 0.2 mA standing in each common-gate device.
+     - ``benches/headroom.sp`` at slow_cold and ``benches/folder_pole.sp`` at
+       fast_hot.
+   * - RV-3
+     - Over 97% switching one fold away at fast_hot cannot be reached, so
+       wider quads only add capacitance.
+     - moderate
+     - Quads sized for an inversion coefficient near 0.3 at fast_hot, with a
+       gain floor of 0.35 there.
+     - Row ``folder_gain_hot``.
+   * - RV-4
+     - The CPU budget did not close, and it gave beat less than it measured.
+     - moderate
+     - Budget lines from the first cut's measured seconds, block benches,
+       fine core configuration, flow and faults included.
+     - The seconds of each bench in the README.
+
+Gmin stepping at cold (FC-8)
+----------------------------
+
+signoff runs ngspice in HSPICE compatibility mode (``ngbehavior=hsa``). In that
+mode a DC sweep solves a full operating point at every point instead of
+starting Newton from the previous point, so a circuit whose operating point
+needs gmin stepping pays for it at every point. Small reproductions at ss and
+-20 C showed three kinds of device that stop Newton from converging directly:
+nfet_01v8 mirrors at L = 2 um (the bias family is now L = 1 um), the trim
+DAC's L = 0.15 um switches in deep triode, and 2 um fingers of nfet_01v8_lvt
+at L = 0.5 um in the coarse preamps. The DC transfers, the trim windows and
+the headroom sweep are therefore slow ramps in a transient, where every point
+starts from the one before. A 10 us ramp over +-0.65 V placed the in-range
+crossings within 0.007 LSB of a 1/10 LSB DC sweep at 27 C, and took 3.6 s at
+slow_cold, against about 60 s for a half-LSB DC sweep.

@@ -11,7 +11,9 @@ vt2 trim2 0 {vdd * (floor(code / 4) % 2)}
 vt3 trim3 0 {vdd * (floor(code / 8) % 2)}
 
 * differential input at 1.0 V common mode, 50 ohm per side
-vd vd 0 0
+* The input is a slow ramp for transient sweeps; a dc sweep of vd sets it directly.
+.param ramp_from=-0.65 ramp_to=0.65 ramp_time=10.4u
+vd vd 0 pwl(0 {ramp_from} {ramp_time} {ramp_to})
 bp sp 0 v = 1.0 + v(vd) / 2
 bn sn 0 v = 1.0 - v(vd) / 2
 rsp sp vinp 50

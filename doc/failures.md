@@ -37,6 +37,8 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 
 ## Benches
 
+- **Every cold DC point through gmin stepping.** signoff runs ngspice in HSPICE compatibility mode, in which a DC sweep solves a whole operating point at each point. At ss and -20 C the front end's operating point needs gmin stepping, so every point paid for it (281 s for a cold transfer sweep against 12 s at tt). Small reproductions pinned three kinds of device: nfet_01v8 mirrors at L = 2 um, the trim DAC's L = 0.15 um switches in deep triode, and nfet_01v8_lvt fingers of 2 um at L = 0.5 um. The bias mirrors are L = 1 um now, and the DC transfers run as slow ramps in a transient, where each point starts from the one before.
+
 - **DC sweep of the whole analog path never converged.** The SR latches and the precharged StrongARM latches are bistable, so every point fell back to a transient operating point and the run timed out. DC benches now stop at the latch inputs (safefold_front).
 - **Trim sweeps did not reach overflow.** At code 15 full scale is 1.24 V. The trim sweeps run over +-0.7 V.
 - **ngspice vectors lost between analyses.** A vector made by `let` belongs to the plot of its analysis. Values that must outlive an analysis are kept in `set` variables.
