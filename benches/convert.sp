@@ -7,6 +7,9 @@ Conversion of a 110% sine by the whole macro
 .include $ROOT/benches/lib/macro_tran.sp
 .control
 set num_threads=1
+
+* Solve with KLU, about a fifth faster on this circuit than the default solver
+option klu
 save code0 code1 code2 code3 code4 code5 ovf unf
 
 * 128 judged samples after two cycles of reset and two of latency

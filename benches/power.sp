@@ -45,6 +45,9 @@ clu unf 0 20f
 
 .control
 set num_threads=1
+
+* Solve with KLU, about a fifth faster on this circuit than the default solver
+option klu
 save vdd#branch vdd
 
 * average over ten clock cycles after three of settling

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Block benches at the crossed corners
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+config=corners/crossed.toml
+corners="ss_cold_res_low ff_hot_low_supply sf fs tt_res_high tt_res_low"
+benches="fine_core_dc folder_pole comparator_tb comparator_coarse_tb headroom trim_supply"
+out=build/crossed
+mkdir -p "$out"
+: > "$out/values.csv"
+
+# Run each bench once at each corner and keep its table
+for bench in $benches; do
+  for corner in $corners; do
+    echo "crossed corners: $bench at $corner"
+    log="$out/$bench.$corner.log"
+    if signoff sim "$config" "$bench" --corner "$corner" >"$log" 2>&1; then
+      status=ran
+    else
+      status=failed
+    fi
+    table="build/signoff/crossed.sim.$bench/spec/table.md"
+    if [ "$status" = ran ] && [ -f "$table" ]; then
+      tail -n +3 "$table" | sed "s/^/$bench|$corner|/" >>"$out/values.csv"
+    else
+      echo "$bench|$corner|failed, see $log" >>"$out/values.csv"
+    fi
+  done
+done
+
+python3 tools/crossed_table.py "$out/values.csv" doc/crossed_corners.md
+echo "crossed corners: table in doc/crossed_corners.md"
