@@ -29,5 +29,15 @@ for bench in $benches; do
   done
 done
 
+# Run the 40-sample yield at ss, -20 C, res low
+echo "crossed corners: untrimmed at ss_cold_res_low, 40 samples"
+log="$out/untrimmed.ss_cold_res_low.log"
+table=build/signoff/crossed.sim.untrimmed/spec/table.md
+if signoff sim "$config" untrimmed --corner ss_cold_res_low >"$log" 2>&1 && [ -f "$table" ]; then
+  tail -n +3 "$table" | sed "s/^/untrimmed|ss_cold_res_low|/" >>"$out/values.csv"
+else
+  echo "untrimmed|ss_cold_res_low|failed, see $log" >>"$out/values.csv"
+fi
+
 python3 tools/crossed_table.py "$out/values.csv" doc/crossed_corners.md
 echo "crossed corners: table in doc/crossed_corners.md"
