@@ -45,10 +45,18 @@ $(BUILD)/meas/transfer/transfer: meas/transfer.sv rtl/encoder.sv
 	@mkdir -p $(@D)
 	verilator $(MEASURE_FLAGS) --timing --top-module transfer -Mdir $(@D) $^ -o transfer >/dev/null
 
+# the trim procedure shares the sweep reader and decodes through the encoder RTL
+measures: $(BUILD)/meas/trim_procedure/trim_procedure
+
+$(BUILD)/meas/trim_procedure/trim_procedure: meas/sweep_pkg.sv meas/trim_procedure.sv rtl/encoder.sv
+	@mkdir -p $(@D)
+	verilator $(MEASURE_FLAGS) --timing --top-module trim_procedure -Mdir $(@D) $^ -o trim_procedure >/dev/null
+
 test-measures: measures
 	bash tests/meas/convert_judge.sh
 	bash tests/meas/beat_error.sh
 	bash tests/meas/transfer.sh
+	bash tests/meas/trim_procedure.sh
 
 # everything the benches need, from source
 .PHONY: build test signoff
@@ -66,3 +74,8 @@ signoff: build
 .PHONY: tone
 tone: build
 	signoff sim signoff/safefold.toml convert --corner tt
+
+# block benches at the crossed corners, recorded in doc/crossed_corners.md
+.PHONY: crossed-corners
+crossed-corners: build
+	bash scripts/crossed_corners.sh

@@ -19,6 +19,7 @@ run() {
 run tests/meas/convert_judge.sh
 run tests/meas/beat_error.sh
 run tests/meas/transfer.sh
+run tests/meas/trim_procedure.sh
 run scripts/encoder_bench.sh
 
 mkdir -p build/tests

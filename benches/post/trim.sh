@@ -1,32 +1,51 @@
 #!/usr/bin/env bash
-# Full-scale figures from the trim sweeps
+# Full-scale figures from the trim windows
 set -euo pipefail
-measure=build/meas/transfer/transfer
+measure=build/meas/trim_procedure/trim_procedure
+folder=${SIGNOFF_DIR:?needs SIGNOFF_DIR}
+supply=${SIGNOFF_VDD:?needs SIGNOFF_VDD}
 
-# read one figure of one sweep
-figure() {
-  "$measure" +data="$SIGNOFF_DIR/trim_$1.dat" | sed -n "s/^$2 = \([-0-9.e]*\)\$/\1/p" | grep . \
-    || { echo "trim: no $2 from trim_$1.dat" >&2; exit 1; }
+# full scale of one pair of windows
+scale() {
+  "$measure" +ramp0="$folder/trim_$1_low.dat,$folder/trim_$1_high.dat" +code0="$2" \
+    | sed -n "s/^full_scale_code$2_v = \([-0-9.]*\)\$/\1/p" | grep . \
+    || { echo "Error: trim: no full scale from the $1 windows" >&2; exit 1; }
 }
 
-echo "trim: decoding five sweeps in $SIGNOFF_DIR"
-nominal=$(figure nominal full_scale_v)
-cold=$(figure cold full_scale_v)
-hot=$(figure hot full_scale_v)
-mid_low=$(figure code0 mid_edge_v)
-mid_high=$(figure code15 mid_edge_v)
-echo "trim: full scale $nominal V at 27 C, $cold V at -20 C, $hot V at 85 C, code 8"
-echo "trim: mid-scale edge $mid_low V at code 0, $mid_high V at code 15"
+# mid-scale edge of one window
+mid() {
+  "$measure" +mid="$folder/trim_mid$1.dat" | sed -n 's/^mid_edge_v = \([-0-9.e+]*\)$/\1/p' | grep . \
+    || { echo "Error: trim: no mid-scale edge at code $1" >&2; exit 1; }
+}
 
-# the procedure that picks the code is not built yet, so code 8 stands in
-awk -v n="$nominal" -v c="$cold" -v h="$hot" -v a="$mid_low" -v b="$mid_high" 'BEGIN {
-  untrimmed = 100 * (n - 1.0)
-  drift_cold = 100 * (c / n - 1.0)
-  drift_hot = 100 * (h / n - 1.0)
-  drift = (drift_cold < 0 ? -drift_cold : drift_cold) > (drift_hot < 0 ? -drift_hot : drift_hot) ? drift_cold : drift_hot
-  shift = (b - a) / (n / 64.0)
-  printf "fs_untrimmed_pct = %.3f\n", untrimmed
-  printf "fs_error_pct = %.3f\n", untrimmed
+code=$(cat "$folder/trim_code")
+trimmed_at_tester=$(cat "$folder/trim_full_scale")
+echo "trim: decoding the windows of code $code at $supply V in $folder"
+picked=$(scale picked "$code")
+cold=$(scale cold "$code")
+hot=$(scale hot "$code")
+plain=$(scale plain 8)
+echo "trim: full scale $picked V at code $code, $cold V at -20 C, $hot V at 85 C, $plain V at code 8"
+
+awk -v p="$picked" -v c="$cold" -v h="$hot" -v u="$plain" 'BEGIN {
+  cold = 100 * (c / p - 1.0)
+  hot = 100 * (h / p - 1.0)
+  drift = (cold < 0 ? -cold : cold) > (hot < 0 ? -hot : hot) ? cold : hot
+  printf "full_scale_v = %.5f\n", p
+  printf "fs_error_pct = %.3f\n", 100 * (p - 1.0)
+  printf "fs_untrimmed_pct = %.3f\n", 100 * (u - 1.0)
+  printf "fs_drift_cold_pct = %.3f\n", cold
+  printf "fs_drift_hot_pct = %.3f\n", hot
   printf "fs_drift_pct = %.3f\n", drift
-  printf "offset_shift_lsb = %.4f\n", shift < 0 ? -shift : shift
 }'
+
+# the mid-scale shift is taken at 1.8 V alone
+if awk -v v="$supply" 'BEGIN { exit !(v > 1.799 && v < 1.801) }'; then
+  low=$(mid 0)
+  high=$(mid 15)
+  echo "trim: mid-scale edge $low V at code 0, $high V at code 15"
+  awk -v a="$low" -v b="$high" -v f="$trimmed_at_tester" 'BEGIN {
+    shift = (b - a) / (f / 64.0)
+    printf "offset_shift_lsb = %.4e\n", shift < 0 ? -shift : shift
+  }'
+fi

@@ -1,0 +1,207 @@
+// Full-scale trim procedure
+
+module trim_procedure;
+  import sweep_pkg::*;
+
+  localparam int MaxRamps = 4;
+  localparam int Codes = 16;
+  // The ladder current is 25 fixed steps plus one step for each code.
+  localparam real FixedSteps = 25.0;
+  // Rows further apart than this are the gap between two windows, where no edge is interpolated.
+  localparam real MaxStep = 0.02;
+
+  sweep_t ramp;
+  int level [MaxRows];
+  string path;
+  int ramps, best, code_read;
+  int ramp_code [MaxRamps];
+  real scale [MaxRamps];
+  real predicted [Codes];
+  real target, error, best_error, mid;
+  bit measured;
+
+  logic clk, rst_n;
+  logic [15:0] fine;
+  logic [2:0] coarse;
+  logic [5:0] code;
+  logic ovf, unf;
+
+  encoder decoder (.clk(clk), .rst_n(rst_n), .fine(fine), .coarse(coarse), .code(code),
+                   .ovf(ovf), .unf(unf));
+
+  initial begin
+    clk = 0;
+    rst_n = 0;
+    fine = '0;
+    coarse = '0;
+    target = 1.0;
+    if ($value$plusargs("target=%f", target) && !(target > 0.0)) begin
+      $display("trim: target %g V is not a full scale", target);
+      $fatal(1);
+    end
+
+    // a window around mid-scale gives only the mid-scale edge
+    if ($value$plusargs("mid=%s", path)) begin
+      mid_edge_of(path, mid);
+      $display("mid_edge_v = %.6e", mid);
+      $finish;
+    end
+
+    // measure every ramp the tester has taken so far
+    ramps = 0;
+    while (ramps < MaxRamps && ramp_argument(ramps, path, code_read)) begin
+      if (code_read < 0 || code_read >= Codes) begin
+        $display("trim: ramp %0d has code %0d, outside 0 to %0d", ramps, code_read, Codes - 1);
+        $fatal(1);
+      end
+      for (int r = 0; r < ramps; r++)
+        if (ramp_code[r] == code_read) begin
+          $display("trim: code %0d was ramped twice", code_read);
+          $fatal(1);
+        end
+      ramp_code[ramps] = code_read;
+      measure_ramp(path, code_read, scale[ramps]);
+      $display("full_scale_code%0d_v = %.5f", code_read, scale[ramps]);
+      ramps++;
+    end
+    if (ramps == 0) begin
+      $display("trim: needs +ramp0=FILES +code0=N, and more ramps as +ramp1 and +code1");
+      $fatal(1);
+    end
+
+    // predict each code and pick the one nearest the target
+    foreach (predicted[c]) predicted[c] = predict(c);
+    best = 0;
+    best_error = 1e9;
+    foreach (predicted[c]) begin
+      error = predicted[c] > target ? predicted[c] - target : target - predicted[c];
+      if (error < best_error) begin
+        best_error = error;
+        best = c;
+      end
+    end
+    measured = 0;
+    for (int r = 0; r < ramps; r++) if (ramp_code[r] == best) measured = 1;
+
+    $display("trim: predicted full scale %.5f V at code %0d, %.2f%% from %.3f V", predicted[best],
+             best, 100.0 * (predicted[best] / target - 1.0), target);
+    $display("trim_code = %0d", best);
+    $display("predicted_full_scale_v = %.5f", predicted[best]);
+    $display("checked = %0d", measured);
+    if (measured) $display("full_scale_v = %.5f", predicted[best]);
+    else $display("ramp_code = %0d", best);
+    $finish;
+  end
+
+  // The file list and code of ramp r, from +rampR and +codeR
+  function automatic bit ramp_argument(input int r, output string files, output int code_value);
+    bit found;
+    code_value = -1;
+    case (r)
+      0: found = $value$plusargs("ramp0=%s", files) && $value$plusargs("code0=%d", code_value);
+      1: found = $value$plusargs("ramp1=%s", files) && $value$plusargs("code1=%d", code_value);
+      2: found = $value$plusargs("ramp2=%s", files) && $value$plusargs("code2=%d", code_value);
+      3: found = $value$plusargs("ramp3=%s", files) && $value$plusargs("code3=%d", code_value);
+      default: found = 0;
+    endcase
+    return found;
+  endfunction
+
+  // Full scale of one ramp: the first and last code edges, 62 LSB apart
+  task automatic decode_rows();
+    for (int i = 0; i < ramp.count; i++) begin
+      for (int m = 0; m < FineLatches; m++) fine[m] = ramp.latch_input[i][m] > 0.0;
+      for (int m = 0; m < 3; m++) coarse[m] = ramp.latch_input[i][FineLatches + m] > 0.0;
+      #1 rst_n = 1;
+      repeat (2) begin
+        #1 clk = 1;
+        #1 clk = 0;
+      end
+      level[i] = unf ? -1 : (ovf ? 64 : int'(code));
+    end
+  endtask
+
+  task automatic measure_ramp(input string files, input int code_value, output real result);
+    real first_edge, last_edge;
+    int first_row, last_row;
+    if (!read_sweeps(files, ramp)) $fatal(1);
+    decode_rows();
+
+    // the ramp must start below the first edge and end above the last one
+    if (level[0] >= 1) begin
+      $display("trim: code %0d ramp starts at code %0d, above the first edge", code_value, level[0]);
+      $fatal(1);
+    end
+    if (level[ramp.count - 1] < 63) begin
+      $display("trim: code %0d ramp ends at code %0d and never reaches the last edge", code_value,
+               level[ramp.count - 1]);
+      $fatal(1);
+    end
+
+    // take each edge where the output first reaches it, at the interpolated crossing
+    first_row = 0;
+    last_row = 0;
+    for (int i = 1; i < ramp.count; i++) begin
+      if (first_row == 0 && level[i] >= 1 && level[i - 1] < 1) first_row = i;
+      if (last_row == 0 && level[i] >= 63 && level[i - 1] < 63) last_row = i;
+    end
+    check_step(first_row, $sformatf("code %0d ramp", code_value));
+    check_step(last_row, $sformatf("code %0d ramp", code_value));
+    first_edge = crossing(ramp, first_row);
+    last_edge = crossing(ramp, last_row);
+    if (last_edge <= first_edge) begin
+      $display("trim: code %0d ramp has its last edge below its first", code_value);
+      $fatal(1);
+    end
+    $display("trim: code %0d ramp, %0d rows, first edge %.5f V, last edge %.5f V", code_value,
+             ramp.count, first_edge, last_edge);
+    result = (last_edge - first_edge) * 64.0 / 62.0;
+  endtask
+
+  // Mid-scale edge of a window that runs from below it to above it
+  task automatic mid_edge_of(input string files, output real result);
+    int row;
+    if (!read_sweeps(files, ramp)) $fatal(1);
+    decode_rows();
+    if (level[0] >= 32 || level[ramp.count - 1] < 32) begin
+      $display("trim: window from code %0d to code %0d misses the mid-scale edge", level[0],
+               level[ramp.count - 1]);
+      $fatal(1);
+    end
+    row = 0;
+    for (int i = 1; i < ramp.count && row == 0; i++) if (level[i] >= 32 && level[i - 1] < 32) row = i;
+    check_step(row, "mid-scale window");
+    result = crossing(ramp, row);
+  endtask
+
+  // An edge found across the gap between two windows has no crossing to interpolate.
+  function automatic void check_step(input int row, input string what);
+    if (ramp.input_volts[row] - ramp.input_volts[row - 1] > MaxStep) begin
+      $display("trim: %s has an edge in a gap of %.1f mV at %.4f V", what,
+               1e3 * (ramp.input_volts[row] - ramp.input_volts[row - 1]), ramp.input_volts[row]);
+      $fatal(1);
+    end
+  endfunction
+
+  // Full scale at a code: measured where the code was ramped, else from the
+  // two nearest ramps by a straight line in code, or from one ramp by the
+  // nominal ratio of ladder currents
+  function automatic real predict(input int c);
+    int near, next;
+    near = 0;
+    for (int r = 1; r < ramps; r++)
+      if (distance(ramp_code[r], c) < distance(ramp_code[near], c)) near = r;
+    if (ramp_code[near] == c) return scale[near];
+    if (ramps == 1) return scale[0] * (FixedSteps + c) / (FixedSteps + ramp_code[0]);
+    next = near == 0 ? 1 : 0;
+    for (int r = 0; r < ramps; r++)
+      if (r != near && distance(ramp_code[r], c) < distance(ramp_code[next], c)) next = r;
+    return scale[near] + (scale[next] - scale[near]) * (c - ramp_code[near])
+           / (ramp_code[next] - ramp_code[near]);
+  endfunction
+
+  function automatic int distance(input int a, input int b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+endmodule

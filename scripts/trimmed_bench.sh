@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# Trim procedure, then a bench deck at the run's own corner with the picked code
+set -euo pipefail
+deck=${1:?usage: trimmed_bench.sh DECK [POST COMMAND ...]}
+shift
+root=$(pwd)
+folder=${SIGNOFF_DIR:?needs SIGNOFF_DIR}
+header=${SIGNOFF_HEADER:?needs SIGNOFF_HEADER}
+netlist=${SIGNOFF_NETLIST:?needs SIGNOFF_NETLIST}
+[[ -f "$deck" ]] || { echo "Error: trimmed bench: no deck $deck"; exit 1; }
+
+# pick the code at 27 C and 1.8 V
+bash "$root/scripts/trim_procedure.sh"
+code=$(cat "$folder/trim_code")
+scale=$(cat "$folder/trim_full_scale")
+untrimmed=$(cat "$folder/trim_untrimmed_scale")
+
+# The deck keeps its title and follows the run's header and cells. The picked
+# code goes after the deck's own parameters, because the last .param wins.
+run=$folder/trimmed_run.sp
+{
+  head -n 1 "$deck"
+  echo ".include \"$header\""
+  echo ".include \"$netlist\""
+  tail -n +2 "$deck" | sed "s#\$ROOT#$root#g" | awk -v code="$code" -v scale="$scale" -v plain="$untrimmed" '
+    function picked() {
+      printf ".param code=%s trim_scale=%s untrimmed_scale=%s\n", code, scale, plain
+      printf ".param"
+      for (n = 0; n < 10; n++) printf " trimmed_spare%d=0", n
+      printf "\n"
+      done = 1
+    }
+    !done && (tolower($1) == ".control" || tolower($1) == ".end") { picked() }
+    { print }
+    END { if (!done) exit 1 }'
+} >"$run" || { echo "Error: trimmed bench: $deck has no .control or .end line"; exit 1; }
+
+echo "trimmed bench: $deck at code $code, $SIGNOFF_VDD V and $SIGNOFF_TEMP C"
+(cd "$folder" && ROOT=$root ngspice -b "$run" >"${run%.sp}.log" 2>&1) || {
+  echo "Error: trimmed bench: ngspice stopped on $run"
+  exit 1
+}
+if grep -E -m3 '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|Undefined parameter|Unable to open input file|^Too (few|many) parameters|measure.*failed|= *failed *$' "${run%.sp}.log" >&2; then
+  echo "Error: trimmed bench: the run failed, see ${run%.sp}.log"
+  exit 1
+fi
+grep -q 'Doing analysis at TEMP' "${run%.sp}.log" || { echo "Error: trimmed bench: $run ran no analysis"; exit 1; }
+echo "trimmed bench: $(grep -c 'Starting dynamic gmin' "${run%.sp}.log" || true) gmin notes in the run"
+
+# every figure that the deck printed, then the post script's
+grep -E '^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+' "${run%.sp}.log" || true
+if [[ $# -gt 0 ]]; then
+  "$@"
+fi

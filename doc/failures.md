@@ -10,6 +10,8 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Ladder span 30% high.** The res_high_po heads add about 80 ohm to each segment. The segment length was set from the measured head and body resistance.
 - **Tail Vdsat near 0.25 V.** The first bias diode (W = 4 um) ran at 5 uA/um. It is 16 um (eight fingers) now, and every tail is a multiple of its fingers.
 
+- **Full scale followed the supply (FC-5).** At code 8 full scale moved from +1.9% at 1.62 V to +4.3% at 1.98 V, because the drains of the PMOS source and of both mirror banks followed the supply, and the switched-off fingers' drains floated. Each step now steers its current to the output or to vdd, both banks are cascoded, and the PMOS mirror is L = 4 um. The ladder current now moves 0.57 to 0.80% over the supply range against a budget of 0.5% (first attempt). Matching the diode's drain voltage to the copy's with a cascode in the diode branch was tried and dropped, because its operating point needed gmin stepping at almost every point.
+
 ## Fine core
 
 - **No folding.** W = 8.4 um, L = 0.4 um quads in moderate inversion gave almost no fold output, because adjacent folds cancelled. The quads are W = 32 um, L = 0.35 um now.
