@@ -5,8 +5,11 @@ DC transfer of the analog path
 set num_threads=1
 set outfile = transfer.dat
 
-* sweep in 1/10 LSB steps from -0.65 V to 0.65 V
-dc vd -0.65 0.65 1.5625m
+* ramp 42 LSB either side of mid-scale, sampled in half-LSB steps
+let ramp_lo = -0.65625
+let ramp_hi = 0.65625
+.include $ROOT/benches/lib/ramp.sp
 .include $ROOT/benches/lib/latch_inputs.sp
+.include $ROOT/benches/lib/latch_common.sp
 .endc
 .end

@@ -3,18 +3,25 @@
 module transfer;
 
   localparam int MaxPoints = 20000;
+  localparam int Latches = 19;
 
-  string path;
-  int handle, status, points;
-  string header;
+  string path, offsets_path;
+  int handle, status, points, index;
+  string header, word;
   real input_volts [MaxPoints];
   int level [MaxPoints];
-  real value [19];
-  real latch_input [MaxPoints][19];
+  real value [Latches];
+  real latch_input [MaxPoints][Latches];
+  real offset [Latches];
+  real shift [Latches];
+  bit with_offsets;
   real edges [65];
+  real plain_edges [65];
   bit seen [64];
-  real lsb, width, dnl, inl, worst_dnl, worst_inl;
+  real lsb, width, dnl, inl;
+  real worst_dnl, worst_inl;
   int reversals, missing, worst_dnl_code, worst_inl_code;
+  real plain_dnl, plain_inl, offset_max, offset_mean, offset_sigma, moved, moved_max, moved_sum;
 
   logic clk, rst_n;
   logic [15:0] fine;
@@ -34,6 +41,7 @@ module transfer;
       $display("transfer: needs +data");
       $fatal(1);
     end
+    with_offsets = $value$plusargs("offsets=%s", offsets_path);
 
     // read the sweep: input, then 16 fine and 3 coarse latch inputs
     handle = $fopen(path, "r");
@@ -66,11 +74,96 @@ module transfer;
       end
     end
     $fclose(handle);
+    $display("transfer: %0d points from %.4f V to %.4f V", points, input_volts[0],
+             input_volts[points - 1]);
 
+    // read the latch offsets: a header, then one row of index and volts per latch
+    foreach (offset[m]) offset[m] = 0.0;
+    if (with_offsets) begin
+      handle = $fopen(offsets_path, "r");
+      if (handle == 0) begin
+        $display("transfer: cannot open %s", offsets_path);
+        $fatal(1);
+      end
+      status = $fgets(header, handle);
+      for (int m = 0; m < Latches; m++) begin
+        status = $fscanf(handle, " %d %f", index, offset[m]);
+        if (status != 2 || index != m) begin
+          $display("transfer: %s has no offset for latch %0d", offsets_path, m);
+          $fatal(1);
+        end
+        // a bisection window that never left its end shows as a huge or non-finite value
+        if (!(offset[m] > -0.1 && offset[m] < 0.1)) begin
+          $display("transfer: %s gives latch %0d an offset of %g V", offsets_path, m, offset[m]);
+          $fatal(1);
+        end
+      end
+      status = $fscanf(handle, " %s", word);
+      if (status == 1) begin
+        $display("transfer: %s has more than %0d rows", offsets_path, Latches);
+        $fatal(1);
+      end
+      $fclose(handle);
+    end
+
+    // judge the sweep without the latch offsets, then with them
+    foreach (shift[m]) shift[m] = 0.0;
+    measure();
+    plain_edges = edges;
+    plain_dnl = worst_dnl;
+    plain_inl = worst_inl;
+    if (with_offsets) begin
+      shift = offset;
+      measure();
+    end
+
+    $display("transfer: LSB %.3f mV, worst DNL %.3f at code %0d, worst INL %.3f at code %0d",
+             lsb * 1e3, worst_dnl, worst_dnl_code, worst_inl, worst_inl_code);
+    $display("transfer: underflow edge %.4f V, overflow edge %.4f V", edges[0], edges[64]);
+    $display("dnl_lsb = %.4f", worst_dnl < 0 ? -worst_dnl : worst_dnl);
+    $display("inl_lsb = %.4f", worst_inl < 0 ? -worst_inl : worst_inl);
+    $display("missing_codes = %0d", missing);
+    $display("code_reversals = %0d", reversals);
+    $display("no_missing_code = %0d", missing == 0 ? 1 : 0);
+    $display("full_scale_v = %.5f", lsb * 64.0);
+    $display("mid_edge_v = %.6e", edges[32]);
+
+    // print the latch part beside the figures
+    if (with_offsets) begin
+      offset_max = 0;
+      offset_mean = 0;
+      foreach (offset[m]) begin
+        offset_mean += offset[m] / Latches;
+        if ((offset[m] < 0 ? -offset[m] : offset[m]) > offset_max)
+          offset_max = offset[m] < 0 ? -offset[m] : offset[m];
+      end
+      offset_sigma = 0;
+      foreach (offset[m]) offset_sigma += (offset[m] - offset_mean) ** 2 / (Latches - 1);
+      offset_sigma = $sqrt(offset_sigma);
+      moved_max = 0;
+      moved_sum = 0;
+      for (int k = 1; k <= 63; k++) begin
+        moved = edges[k] - plain_edges[k];
+        moved_sum += moved * moved;
+        if ((moved < 0 ? -moved : moved) > moved_max) moved_max = moved < 0 ? -moved : moved;
+      end
+      $display("latch_offset_max_mv = %.3f", offset_max * 1e3);
+      $display("latch_offset_sigma_mv = %.3f", offset_sigma * 1e3);
+      $display("latch_edge_shift_max_lsb = %.4f", moved_max / lsb);
+      $display("latch_edge_shift_rms_mv = %.4f", $sqrt(moved_sum / 63.0) * 1e3);
+      $display("dnl_lsb_without_latch = %.4f", plain_dnl < 0 ? -plain_dnl : plain_dnl);
+      $display("inl_lsb_without_latch = %.4f", plain_inl < 0 ? -plain_inl : plain_inl);
+    end
+    $finish;
+  end
+
+  // Decode every row with the latch inputs less shift, then find edges, DNL and INL
+  task automatic measure();
     // decide each latch and decode through the encoder
+    rst_n = 0;
     for (int i = 0; i < points; i++) begin
-      for (int m = 0; m < 16; m++) fine[m] = latch_input[i][m] > 0.0;
-      for (int m = 0; m < 3; m++) coarse[m] = latch_input[i][16 + m] > 0.0;
+      for (int m = 0; m < 16; m++) fine[m] = latch_input[i][m] - shift[m] > 0.0;
+      for (int m = 0; m < 3; m++) coarse[m] = latch_input[i][16 + m] - shift[16 + m] > 0.0;
       #1 rst_n = 1;
       repeat (2) begin
         #1 clk = 1;
@@ -78,8 +171,6 @@ module transfer;
       end
       level[i] = unf ? -1 : (ovf ? 64 : int'(code));
     end
-    $display("transfer: %0d points from %.4f V to %.4f V", points, input_volts[0],
-             input_volts[points - 1]);
     if (points < 100 || level[0] != -1 || level[points - 1] != 64) begin
       $display("transfer: the sweep must run from underflow to overflow with 100 points or more");
       $fatal(1);
@@ -102,7 +193,7 @@ module transfer;
       edges[k] = 0;
       for (int i = 1; i < points; i++)
         if (level[i] >= k && level[i - 1] < k) begin
-          edges[k] = crossing(i);
+          edges[k] = crossing(i, k);
           break;
         end
     end
@@ -129,30 +220,25 @@ module transfer;
         worst_inl_code = k;
       end
     end
-    $display("transfer: LSB %.3f mV, worst DNL %.3f at code %0d, worst INL %.3f at code %0d",
-             lsb * 1e3, worst_dnl, worst_dnl_code, worst_inl, worst_inl_code);
-    $display("transfer: underflow edge %.4f V, overflow edge %.4f V", edges[0], edges[64]);
+  endtask
 
-    $display("dnl_lsb = %.4f", worst_dnl < 0 ? -worst_dnl : worst_dnl);
-    $display("inl_lsb = %.4f", worst_inl < 0 ? -worst_inl : worst_inl);
-    $display("missing_codes = %0d", missing);
-    $display("code_reversals = %0d", reversals);
-    $display("no_missing_code = %0d", missing == 0 ? 1 : 0);
-    $display("full_scale_v = %.5f", lsb * 64.0);
-    $display("mid_edge_v = %.6e", edges[32]);
-    $finish;
-  end
-
-  // Mean zero crossing of the latch inputs that change sign between rows i - 1 and i
-  function automatic real crossing(input int i);
+  // Zero crossing of edge k between rows i - 1 and i
+  // Take the crossing of fine latch k mod 16, which sets edge k, when it flips there, because with
+  // half-LSB rows two edges can share a row. Otherwise take the mean of the fine latches that flip,
+  // then of the coarse ones.
+  function automatic real crossing(input int i, input int k);
     real sum, lower, upper;
     int count;
+    lower = latch_input[i - 1][k % 16] - shift[k % 16];
+    upper = latch_input[i][k % 16] - shift[k % 16];
+    if ((lower > 0.0) != (upper > 0.0))
+      return input_volts[i - 1] + (input_volts[i] - input_volts[i - 1]) * lower / (lower - upper);
     sum = 0;
     count = 0;
     for (int pass = 0; pass < 2 && count == 0; pass++)
       for (int m = pass == 0 ? 0 : 16; m < (pass == 0 ? 16 : 19); m++) begin
-        lower = latch_input[i - 1][m];
-        upper = latch_input[i][m];
+        lower = latch_input[i - 1][m] - shift[m];
+        upper = latch_input[i][m] - shift[m];
         if ((lower > 0.0) != (upper > 0.0)) begin
           sum += input_volts[i - 1] + (input_volts[i] - input_volts[i - 1]) * lower / (lower - upper);
           count++;

@@ -15,6 +15,21 @@ code=$(cat "$folder/trim_code")
 scale=$(cat "$folder/trim_full_scale")
 untrimmed=$(cat "$folder/trim_untrimmed_scale")
 
+# Write a file with every .include of the project inlined, because ngspice reads
+# $ROOT nowhere but signoff's own decks, and the d_cosim path sits two levels down.
+inline() {
+  local line path
+  while IFS= read -r line || [[ -n "$line" ]]; do
+    if [[ "$line" =~ ^[[:space:]]*\.include[[:space:]]+\$ROOT/([^[:space:]]+) ]]; then
+      path=$root/${BASH_REMATCH[1]}
+      [[ -f "$path" ]] || { echo "Error: trimmed bench: no file $path" >&2; return 1; }
+      inline <"$path"
+    else
+      printf '%s\n' "${line//\$ROOT/$root}"
+    fi
+  done
+}
+
 # The deck keeps its title and follows the run's header and cells. The picked
 # code goes after the deck's own parameters, because the last .param wins.
 run=$folder/trimmed_run.sp
@@ -22,7 +37,7 @@ run=$folder/trimmed_run.sp
   head -n 1 "$deck"
   echo ".include \"$header\""
   echo ".include \"$netlist\""
-  tail -n +2 "$deck" | sed "s#\$ROOT#$root#g" | awk -v code="$code" -v scale="$scale" -v plain="$untrimmed" '
+  tail -n +2 "$deck" | inline | awk -v code="$code" -v scale="$scale" -v plain="$untrimmed" '
     function picked() {
       printf ".param code=%s trim_scale=%s untrimmed_scale=%s\n", code, scale, plain
       printf ".param"
