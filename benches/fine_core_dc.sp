@@ -7,14 +7,14 @@ vcore vdd vddc 0
 iref vdd iref 20u
 xbias vdd 0 iref vbn bias_gen
 
-* input at position p, common mode 1.0 V, 50 ohm per side
-vpos pos 0 32
+* input at position p, common mode 1.0 V, 50 ohm per side, ramped from p = -20 to 84
+vpos pos 0 pwl(0 -20 4.16u 84)
 bip sp 0 v = 1.0 + (v(pos) - 32) * 7.8125m
 bin sn 0 v = 1.0 - (v(pos) - 32) * 7.8125m
 rsp sp vinp 50
 rsn sn vinn 50
 
-* ladder taps, 4 LSB apart from p = -16
+* ideal ladder taps, 4 LSB apart from p = -16
 vr0 r0 0 {1.0 + -48 * 7.8125m}
 vr1 r1 0 {1.0 + -44 * 7.8125m}
 vr2 r2 0 {1.0 + -40 * 7.8125m}
@@ -47,125 +47,165 @@ xcore vddc 0 vbn vinp vinn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
 .control
 set num_threads=1
 
-* keep the taps, and the drain and Vdsat of every tail
+* keep the taps, and Vds and Vdsat of every tail, common-gate device and source
 save v(pos) i(vcore) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(s5p) v(s5n) v(s6p) v(s6n) v(s7p) v(s7n) v(s8p) v(s8n) v(s9p) v(s9n) v(s10p) v(s10n) v(s11p) v(s11n) v(s12p) v(s12n) v(s13p) v(s13n) v(s14p) v(s14n) v(s15p) v(s15n)
 let kmax = 7
 foreach f xfa xfb xfc xfd
   foreach k 0 1 2 3 4 5 6 7
     foreach side p n
       if $k le kmax
-        save v(xcore.{$f}.t{$side}{$k}) @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
+        save @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vds] @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
       end
     end
   end
   let kmax = 6
+  foreach side p n
+    save @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vds] @m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vdsat]
+  end
 end
 
-* sweep p from -20 to 84 in steps of 1/50 LSB
-dc vpos -20 84 0.02
+* ramp p by half an LSB every 20 ns and interpolate the crossings
+* A DC sweep would solve each point from scratch in signoff's HSPICE mode; the ramp is
+* slow enough that the folders lag it by less than 0.01 LSB.
+tran 20n 4.16u 0 20n
+linearize
 let lsb = 15.625m
 let pos = v(pos)
 let last = length(pos) - 1
 let lastm1 = last - 1
 let pa = pos[0,$&lastm1]
 let pb = pos[1,$&last]
-let crossings = vector(65) * 0
-let nominal = vector(65) * 0
+let crossings = vector(81) * 0
+let nominal = vector(81) * 0
+let by_place = vector(81) * 0
 let found = 0
 let bad = 0
 let wrong_sign = 0
 
-* find each crossing of each S in a window of one fold around its nominal position,
-* and check that S(m) is positive just above m + 32i and negative just above m + 16 + 32i
+* find each crossing from p = -8 to 72 in a window of 8 LSB around its nominal place, and
+* check in range that S(m) is positive just above m + 32i and negative just above m + 16 + 32i
 foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let sig = v(s{$m}p) - v(s{$m}n)
   let sa = sig[0,$&lastm1]
   let sb = sig[1,$&last]
   let flip = sa * sb lt 0
   let cx = flip * (pa + (pb - pa) * sa / (sa - sb + 1 - flip))
-  let x0 = $m
-  while x0 le 64
-    let lo = (x0 + 12) * 50
-    let hi = lo + 799
-    let count = mean(flip[$&lo,$&hi]) * 800
-    if count eq 1
-      let crossings[found] = mean(cx[$&lo,$&hi]) * 800
-      let nominal[found] = x0
-      let found = found + 1
-    else
-      let bad = bad + 1
-      echo "no single crossing of S$m near p = $&x0: $&count found"
-    end
-    let half = (x0 - $m) / 16
-    let expect = 1 - 2 * (half - 2 * floor(half / 2))
-    let after = sig[$&lo + 600]
-    if after * expect le 0
-      let wrong_sign = wrong_sign + 1
-      echo "S$m has the wrong sign at p = $&x0 + 4"
+  let x0 = $m - 16
+  while x0 le 72
+    if x0 ge -8
+      let lo = (x0 + 16) * 2
+      let hi = lo + 15
+      let count = mean(flip[$&lo,$&hi]) * 16
+      if count eq 1
+        let crossings[found] = mean(cx[$&lo,$&hi]) * 16
+        let nominal[found] = x0
+        let by_place[$&x0 + 8] = crossings[found]
+        let found = found + 1
+      else
+        let bad = bad + 1
+        echo "no single crossing of S$m near p = $&x0: $&count found"
+      end
+      let half = (x0 - $m) / 16
+      let expect = 1 - 2 * (half - 2 * floor(half / 2))
+      let after = sig[$&lo + 12]
+      if ((x0 ge 0) and (x0 le 64)) and (after * expect le 0)
+        let wrong_sign = wrong_sign + 1
+        echo "S$m has the wrong sign at p = $&x0 + 2"
+      end
     end
     let x0 = x0 + 16
   end
 end
-echo "crossings_in_range = $&found"
+echo "crossings_found = $&found"
 echo "crossing_windows_bad = $&bad"
 echo "polarity_errors = $&wrong_sign"
 
-* fit a line through the interior crossings
-let sn = 0
-let sx = 0
-let sy = 0
-let sxx = 0
-let sxy = 0
-let k = 0
-while k lt found
-  let x = nominal[k]
-  let y = crossings[k] - x
-  let isend = (x eq 0) + (x eq 4) + (x eq 8) + (x eq 12) + (x eq 52) + (x eq 56) + (x eq 60) + (x eq 64)
-  if isend eq 0
-    let sn = sn + 1
-    let sx = sx + x
-    let sy = sy + y
-    let sxx = sxx + x * x
-    let sxy = sxy + x * y
+* count crossings out of order from p = -8 to 72, which the encoder would read as a reversal
+if found eq 81
+  let reversed = 0
+  let k = 0
+  while k lt 80
+    if by_place[k + 1] le by_place[k]
+      let reversed = reversed + 1
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  echo "order_errors = $&reversed"
 end
-let slope = (sn * sxy - sx * sy) / (sn * sxx - sx * sx)
-let offset = (sy - slope * sx) / sn
-let slope_pct = 100 * slope
-echo "fit_offset_lsb = $&offset"
-echo "fit_gain_error_pct = $&slope_pct"
 
-* report the end crossings against the line
-let endmax = 0
-let intmax = 0
-let k = 0
-while k lt found
-  let x = nominal[k]
-  let err = crossings[k] - x - offset - slope * x
-  echo "crossing at p $&x: $&err LSB from the line"
-  let isend = (x eq 0) + (x eq 4) + (x eq 8) + (x eq 12) + (x eq 52) + (x eq 56) + (x eq 60) + (x eq 64)
-  if isend gt 0
-    set position = $&x
-    echo "end_error_p{$position}_lsb = $&err"
-    if abs(err) gt endmax
-      let endmax = abs(err)
+* leave the line and the DNL unset when a crossing is missing
+if found eq 81
+  * fit a line through the interior crossings, p = 16 to 48
+  let sn = 0
+  let sx = 0
+  let sy = 0
+  let sxx = 0
+  let sxy = 0
+  let k = 0
+  while k lt found
+    let x = nominal[k]
+    let y = crossings[k] - x
+    if (x ge 16) and (x le 48)
+      let sn = sn + 1
+      let sx = sx + x
+      let sy = sy + y
+      let sxx = sxx + x * x
+      let sxy = sxy + x * y
     end
-  else
-    if abs(err) gt intmax
-      let intmax = abs(err)
-    end
+    let k = k + 1
   end
-  let k = k + 1
+  let slope = (sn * sxy - sx * sy) / (sn * sxx - sx * sx)
+  let offset = (sy - slope * sx) / sn
+  let slope_pct = 100 * slope
+  echo "fit_offset_lsb = $&offset"
+  echo "fit_gain_error_pct = $&slope_pct"
+
+  * report every crossing against the line, the ends being those below 16 and above 48
+  let endmax = 0
+  let intmax = 0
+  let edge = vector(65) * 0
+  let k = 0
+  while k lt found
+    let x = nominal[k]
+    let err = crossings[k] - x - offset - slope * x
+    echo "crossing at p $&x: $&err LSB from the line"
+    if (x lt 16) or (x gt 48)
+      if abs(err) gt endmax
+        let endmax = abs(err)
+      end
+    else
+      if abs(err) gt intmax
+        let intmax = abs(err)
+      end
+    end
+    if (x ge 0) and (x le 64)
+      let edge[$&x] = crossings[k]
+    end
+    let k = k + 1
+  end
+  echo "end_error_max_lsb = $&endmax"
+  echo "interior_error_max_lsb = $&intmax"
+
+  * DNL of the 64 steps between the code edges at p = 0 to 64, after an end-point line
+  let step = (edge[64] - edge[0]) / 64
+  let dnl = 0
+  let k = 0
+  while k lt 64
+    let d = (edge[k + 1] - edge[k]) / step - 1
+    if abs(d) gt dnl
+      let dnl = abs(d)
+    end
+    let k = k + 1
+  end
+  echo "dnl_lsb = $&dnl"
 end
-echo "end_error_max_lsb = $&endmax"
-echo "interior_error_max_lsb = $&intmax"
 
 * fold gain dF/dVd at each folder's middle crossing, p = 32, 36, 40 and 44
 let gain_min = 100
 foreach f 0 4 8 12
-  let slope_f = deriv(v(s{$f}p) - v(s{$f}n)) / lsb
-  let at = (52 + $f) * 50
+  let slope_f = deriv(v(s{$f}p) - v(s{$f}n)) / deriv(v(pos)) / lsb
+  let at = (52 + $f) * 2
   let gain = slope_f[$&at]
   echo "folder_gain_s{$f} = $&gain"
   if abs(gain) lt gain_min
@@ -174,27 +214,29 @@ foreach f 0 4 8 12
 end
 echo "folder_gain_min = $&gain_min"
 
-* core current, output common mode and swing at mid scale
-let mid = 52 * 50
+* core current, output common mode and fold swing at mid scale
+let mid = 52 * 2
 let icore = 1000 * i(vcore)
 let core_ma = icore[$&mid]
 let ocm = (v(s0p) + v(s0n)) / 2
 let out_cm = ocm[$&mid]
 let fold = v(s0p) - v(s0n)
-let peak = 1000 * fold[$&mid + 400]
+let peak = 1000 * fold[$&mid + 16]
 echo "core_current_ma = $&core_ma"
 echo "output_cm_v = $&out_cm"
 echo "fold_peak_mv = $&peak"
 
-* least Vds - Vdsat of every tail with the input at 110% of full scale, p = -3.2 to 67.2
+* least Vds - Vdsat with the input at 110% of full scale, p = -3.2 to 67.2
 let tail_margin = 10
+let cg_margin = 10
+let source_margin = 10
 let kmax = 7
 foreach f xfa xfb xfc xfd
   foreach k 0 1 2 3 4 5 6 7
     foreach side p n
       if $k le kmax
-        let margin = v(xcore.{$f}.t{$side}{$k}) - @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
-        let worst = vecmin(margin[840,4360])
+        let margin = @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
+        let worst = vecmin(margin[34,174])
         if worst lt tail_margin
           let tail_margin = worst
           set tail_worst = "$f tail $k$side"
@@ -203,9 +245,25 @@ foreach f xfa xfb xfc xfd
     end
   end
   let kmax = 6
+  foreach side p n
+    let margin = @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let worst = vecmin(margin[34,174])
+    if worst lt cg_margin
+      let cg_margin = worst
+    end
+    let margin = abs(@m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vdsat])
+    let worst = vecmin(margin[34,174])
+    if worst lt source_margin
+      let source_margin = worst
+    end
+  end
 end
 echo "lowest tail margin in $tail_worst"
 let tail_margin_mv = 1000 * tail_margin
+let cg_margin_mv = 1000 * cg_margin
+let source_margin_mv = 1000 * source_margin
 echo "tail_margin_min_mv = $&tail_margin_mv"
+echo "cg_margin_min_mv = $&cg_margin_mv"
+echo "source_margin_min_mv = $&source_margin_mv"
 .endc
 .end

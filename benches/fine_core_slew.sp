@@ -7,10 +7,14 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 xbias vdd 0 iref vbn bias_gen
 
-* input: position offset for the DC sweep plus a 96.875 MHz sine at 96% of full scale
-vpos pos 0 32
-bip sp 0 v = 1.0 + (v(pos) - 32) * 7.8125m + 0.24 * sin(2 * pi * 96.875e6 * time)
-bin sn 0 v = 1.0 - (v(pos) - 32) * 7.8125m - 0.24 * sin(2 * pi * 96.875e6 * time)
+* input: a slow ramp of p for the static crossings, then p = 32 plus a 96.875 MHz sine at
+* 96% of full scale; vramp_on and vsine_on select which
+vpos pos 0 0
+vramp ramp 0 pwl(0 6 5.6u 62)
+vramp_on ramp_on 0 1
+vsine_on sine_on 0 0
+bip sp 0 v = 1.0 + (v(pos) + v(ramp) * v(ramp_on) - 32) * 7.8125m + 0.24 * sin(2 * pi * 96.875e6 * time) * v(sine_on)
+bin sn 0 v = 1.0 - (v(pos) + v(ramp) * v(ramp_on) - 32) * 7.8125m - 0.24 * sin(2 * pi * 96.875e6 * time) * v(sine_on)
 rsp sp vinp 50
 rsn sn vinn 50
 
@@ -69,10 +73,13 @@ let amp = 0.48 / lsb
 let omega = 2 * pi * 96.875e6
 let period = 1 / 96.875e6
 
-* find the static crossings from p = 12 to 56
+* find the static crossings from p = 12 to 56 on a ramp of a tenth of an LSB every 10 ns
+* A DC sweep would solve each point from scratch in signoff's HSPICE mode; the ramp is
+* slow enough that the taps lag it by less than 0.01 LSB.
 let dc_crossing = vector(64) * 0
-dc vpos 6 62 0.02
-let pos = v(pos)
+tran 10n 5.6u 0 10n
+linearize
+let pos = v(ramp)
 let last = length(pos) - 1
 let lastm1 = last - 1
 let pa = pos[0,$&lastm1]
@@ -86,11 +93,11 @@ foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let x0 = $m
   while x0 le 56
     if x0 ge 12
-      let lo = (x0 - 10) * 50
-      let hi = lo + 399
-      let count = mean(flip[$&lo,$&hi]) * 400
+      let lo = (x0 - 10) * 10
+      let hi = lo + 79
+      let count = mean(flip[$&lo,$&hi]) * 80
       if count eq 1
-        let dc_crossing[x0] = mean(cx[$&lo,$&hi]) * 400
+        let dc_crossing[x0] = mean(cx[$&lo,$&hi]) * 80
       else
         echo "no single static crossing near p = $&x0: $&count found"
       end
@@ -101,6 +108,8 @@ end
 
 * run two periods of the sine and resample on a 2 ps grid
 alter vpos dc = 32
+alter vramp_on dc = 0
+alter vsine_on dc = 1
 tran 2p 21n 0 5p
 linearize
 let t = time

@@ -1,6 +1,5 @@
-fine core pole with ring and preamp loads
+fine core gain, time constant and tap skew with the preamp loads
 .include $ROOT/spice/fine_core.spice
-
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,7 +7,7 @@ vcore vdd vddc 0
 iref vdd iref 20u
 xbias vdd 0 iref vbn bias_gen
 
-* differential input at p = 32 through 50 ohm per side
+* differential input through 50 ohm per side
 vsp sp 0 dc 1.0 ac 0.5
 vsn sn 0 dc 1.0 ac 0.5 180
 rsp sp vinp 50
@@ -66,44 +65,78 @@ xload15 vdd 0 vbn s15p s15n pre15p pre15n preamp
 set num_threads=1
 let tau_max = 0
 let gain_min = 100
+let delay_min = 1e6
+let delay_max = -1
+let checked = 0
 
-* run AC at the middle crossing of each folder, p = 32, 36, 40 and 44
-foreach f 0 4 8 12
-  let vd = $f * 15.625m
+* run AC at the crossing of each tap S(m) at p = 32 + m
+foreach m 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vd = $m * 15.625m
   let vp = 1.0 + vd / 2
   let vn = 1.0 - vd / 2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   ac dec 40 10Meg 100G
-  let h = (v(s{$f}p) - v(s{$f}n)) / (v(vinp) - v(vinn))
+  let h = (v(s{$m}p) - v(s{$m}n)) / (v(vinp) - v(vinn))
   let mag = abs(h)
   let freq = real(frequency)
   let gain = mag[0]
   let edge = gain / sqrt(2)
   let k = 0
-  while mag[k] gt edge
+  let last = length(mag) - 1
+  while (mag[k] gt edge) and (k lt last)
     let k = k + 1
   end
-  let km = k - 1
-  let f3 = freq[km] * exp(ln(freq[k] / freq[km]) * (mag[km] - edge) / (mag[km] - mag[k]))
-  let tau = 1e12 / (2 * pi * f3)
-  echo "gain_s{$f} = $&gain"
-  echo "tau_s{$f}_ps = $&tau"
-  if tau gt tau_max
-    let tau_max = tau
-  end
-  if gain lt gain_min
-    let gain_min = gain
+
+  * skip a tap whose response never falls below its half-power level
+  if (k gt 0) and (mag[k] le edge)
+    let km = k - 1
+    let f3 = freq[km] * exp(ln(freq[k] / freq[km]) * (mag[km] - edge) / (mag[km] - mag[k]))
+    let tau = 1e12 / (2 * pi * f3)
+
+    * take the phase delay at 100 MHz, the 40th point
+    let delay = -1e12 * cph(h)[40] / (2 * pi * freq[40])
+    let sign = real(h)[0]
+    echo "gain_s{$m} = $&gain"
+    echo "tau_s{$m}_ps = $&tau"
+    echo "delay_s{$m}_ps = $&delay"
+    if sign le 0
+      echo "S$m has the wrong sign at its crossing"
+    else
+      let checked = checked + 1
+    end
+    if tau gt tau_max
+      let tau_max = tau
+    end
+    if gain lt gain_min
+      let gain_min = gain
+    end
+    if delay lt delay_min
+      let delay_min = delay
+    end
+    if delay gt delay_max
+      let delay_max = delay
+    end
+  else
+    echo "S$m: no half-power point below 100 GHz"
   end
 
-  * input capacitance per side from the current into vinp
-  if $f eq 0
+  * find the input capacitance per side from the current into vinp at 100 MHz
+  if $m eq 0
     let cin = imag(i(vsp) / v(vinp)) / (2 * pi * freq)
     let cin_ff = -1e15 * cin[40]
     echo "input_cap_ff = $&cin_ff"
   end
 end
-echo "gain_min = $&gain_min"
-echo "tau_max_ps = $&tau_max"
+
+* leave every summary unset when a tap was not measured
+if checked eq 16
+  let skew = delay_max - delay_min
+  echo "gain_min = $&gain_min"
+  echo "tau_max_ps = $&tau_max"
+  echo "tap_skew_ps = $&skew"
+else
+  echo "only $&checked of 16 taps measured"
+end
 .endc
 .end

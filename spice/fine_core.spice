@@ -5,53 +5,61 @@
 
 * folder A, folds every 16 LSB from p = -16 to 80
 xfa vdd vss vbn vinp vinn r0 r4 r8 r12 r16 r20 r24
-+ r24 r20 r16 r12 r8 r4 r0 s0p s0n folder_a
++ r24 r20 r16 r12 r8 r4 r0 fap fan folder_a
 
 * folder B, folds from p = -12 to 68
 xfb vdd vss vbn vinp vinn r1 r5 r9 r13 r17 r21
-+ r23 r19 r15 r11 r7 r3 s4p s4n folder
++ r23 r19 r15 r11 r7 r3 fbp fbn folder
 
 * folder C, folds from p = -8 to 72
 xfc vdd vss vbn vinp vinn r2 r6 r10 r14 r18 r22
-+ r22 r18 r14 r10 r6 r2 s8p s8n folder
++ r22 r18 r14 r10 r6 r2 fcp fcn folder
 
 * folder D, folds from p = -4 to 76
 xfd vdd vss vbn vinp vinn r3 r7 r11 r15 r19 r23
-+ r21 r17 r13 r9 r5 r1 s12p s12n folder
++ r21 r17 r13 r9 r5 r1 fdp fdn folder
 
-* interpolation ring
-xring vss s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n
+* interpolation ring and the series resistors to the preamps
+xring vss fap fan fbp fbn fcp fcn fdp fdn s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n
 + s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n interp_ladder
 
 * estimated wire load, folder outputs to the ring
-cw_s0p s0p vss 20f
-cw_s0n s0n vss 20f
-cw_s4p s4p vss 20f
-cw_s4n s4n vss 20f
-cw_s8p s8p vss 20f
-cw_s8n s8n vss 20f
-cw_s12p s12p vss 20f
-cw_s12n s12n vss 20f
+cw_fap fap vss 20f
+cw_fan fan vss 20f
+cw_fbp fbp vss 20f
+cw_fbn fbn vss 20f
+cw_fcp fcp vss 20f
+cw_fcn fcn vss 20f
+cw_fdp fdp vss 20f
+cw_fdn fdn vss 20f
 
-* estimated wire load, ring taps to the comparators
+* estimated wire load, series resistors to the preamps
+cw_s0p s0p vss 15f
+cw_s0n s0n vss 15f
 cw_s1p s1p vss 15f
 cw_s1n s1n vss 15f
 cw_s2p s2p vss 15f
 cw_s2n s2n vss 15f
 cw_s3p s3p vss 15f
 cw_s3n s3n vss 15f
+cw_s4p s4p vss 15f
+cw_s4n s4n vss 15f
 cw_s5p s5p vss 15f
 cw_s5n s5n vss 15f
 cw_s6p s6p vss 15f
 cw_s6n s6n vss 15f
 cw_s7p s7p vss 15f
 cw_s7n s7n vss 15f
+cw_s8p s8p vss 15f
+cw_s8n s8n vss 15f
 cw_s9p s9p vss 15f
 cw_s9n s9n vss 15f
 cw_s10p s10p vss 15f
 cw_s10n s10n vss 15f
 cw_s11p s11p vss 15f
 cw_s11n s11n vss 15f
+cw_s12p s12p vss 15f
+cw_s12n s12n vss 15f
 cw_s13p s13p vss 15f
 cw_s13n s13n vss 15f
 cw_s14p s14p vss 15f
