@@ -79,3 +79,8 @@ tone: build
 .PHONY: crossed-corners
 crossed-corners: build
 	bash scripts/crossed_corners.sh
+
+# crossing sigma of the fine core over 40 mismatch samples, recorded in doc/folder_mismatch.md
+.PHONY: folder-mismatch
+folder-mismatch: build
+	bash scripts/folder_mismatch.sh

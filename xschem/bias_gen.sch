@@ -9,12 +9,12 @@ C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {devices/iopin.sym} -200 40 0 0 {name=p1 lab=vss}
 C {devices/ipin.sym} -200 80 0 0 {name=p2 lab=iref}
 C {devices/opin.sym} -200 120 0 0 {name=p3 lab=vbn}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l0 lab=iref}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l3 lab=vss}
-T {1.25 uA/um at L = 1 um, weak inversion for tail headroom at 1.62 V; L = 2 um bins stall Newton at -20 C} 290 -20 0 0 0.2 0.2 {layer=8}
+T {0.625 uA/um at L = 1 um, low Vdsat for tail headroom at 1.62 V; L = 2 um bins stall Newton at -20 C} 290 -20 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 200 160 0 0 {name=R1 W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l4 lab=iref}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l5 lab=vbn}

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 180 320 0 0 {name=l7 lab=g}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l8 lab=cm}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l9 lab=cm}
 T {20 uA, L = 1 um against DIBL, because MR and MF sit at unequal Vds} 290 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MN1 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MN1 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l10 lab=g}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l11 lab=vbn}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l12 lab=vss}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 180 960 0 0 {name=l23 lab=pb}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l25 lab=vdd}
 T {80 uA into mid} 290 940 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1120 0 0 {name=MN2 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1120 0 0 {name=MN2 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1090 0 1 {name=l26 lab=pb}
 C {devices/lab_pin.sym} 180 1120 0 0 {name=l27 lab=vbn}
 C {devices/lab_pin.sym} 220 1150 0 1 {name=l28 lab=vss}

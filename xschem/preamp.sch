@@ -24,12 +24,12 @@ C {devices/lab_pin.sym} 180 160 0 0 {name=l5 lab=inn}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l7 lab=vss}
 T {matched to M1} 290 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MT L=1 W=72 nf=36 ad=10.44 as=11.02 pd=82.44 ps=87.02 nrd=0.004028 nrs=0.004028 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MT L=1 W=144 nf=72 ad=20.88 as=21.46 pd=164.9 ps=169.5 nrd=0.002014 nrs=0.002014 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l8 lab=tail}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l9 lab=vbn}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l11 lab=vss}
-T {90 uA, 36 fingers of the bias diode} 290 300 0 0 0.2 0.2 {layer=8}
+T {90 uA, 72 fingers of the bias diode} 290 300 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 200 480 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 450 0 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 200 510 0 0 {name=l13 lab=outn}

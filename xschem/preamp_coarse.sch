@@ -40,13 +40,13 @@ C {devices/lab_pin.sym} 180 480 0 0 {name=l13 lab=refn0}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l14 lab=tn0}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l15 lab=vss}
 T {matched to the quad} 290 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MT0P L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MT0P L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 610 0 1 {name=l16 lab=tp0}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l17 lab=vbn}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l19 lab=vss}
-T {50 uA, 20 fingers of the bias diode} 290 620 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MT0N L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {50 uA, 40 fingers of the bias diode} 290 620 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MT0N L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l20 lab=tn0}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l22 lab=vss}
@@ -76,13 +76,13 @@ C {devices/lab_pin.sym} 680 160 0 0 {name=l37 lab=refn1}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l38 lab=tn1}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l39 lab=vss}
 T {matched to quad 0} 790 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MT1P L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MT1P L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l40 lab=tp1}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l43 lab=vss}
 T {same tail} 790 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=MT1N L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=MT1N L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l44 lab=tn1}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l45 lab=vbn}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l46 lab=vss}
@@ -112,13 +112,13 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l63 lab=vss}
 T {off, as MBC} 790 1100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MTB0 L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MTB0 L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l64 lab=tb}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l65 lab=vbn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l67 lab=vss}
 T {same tail} 1290 -20 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MTB1 L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MTB1 L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l68 lab=tb}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l69 lab=vbn}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l70 lab=vss}

@@ -38,13 +38,13 @@ C {devices/lab_pin.sym} 180 480 0 0 {name=l13 lab=refn}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l14 lab=tn}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l15 lab=vss}
 T {matched to the quad} 290 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MTP L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MTP L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 610 0 1 {name=l16 lab=tp}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l17 lab=vbn}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l19 lab=vss}
-T {50 uA, 20 fingers of the bias diode} 290 620 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MTN L=1 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {50 uA, 40 fingers of the bias diode} 290 620 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MTN L=1 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l20 lab=tn}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l22 lab=vss}

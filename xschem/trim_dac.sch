@@ -62,31 +62,31 @@ C {devices/lab_pin.sym} 180 1120 0 0 {name=l29 lab=trim3}
 C {devices/lab_pin.sym} 220 1090 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 220 1120 0 1 {name=l31 lab=vdd}
 T {inverter} 290 1100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MK0 L=1 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MK0 L=1 W=100 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l32 lab=nk}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l35 lab=vss}
-T {fixed 62.5 uA, 25 fingers at 1.25 uA/um} 790 -20 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MK1 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fixed 62.5 uA, 50 fingers at 0.625 uA/um} 790 -20 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MK1 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l36 lab=k1}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l37 lab=vbn}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l39 lab=vss}
 T {one step, 3% of the code-8 current} 790 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MK2 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MK2 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l40 lab=k2}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l41 lab=vbn}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l43 lab=vss}
 T {two steps} 790 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=MK3 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=MK3 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l44 lab=k3}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l45 lab=vbn}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 720 480 0 1 {name=l47 lab=vss}
 T {four steps} 790 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=MK4 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=MK4 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 610 0 1 {name=l48 lab=k4}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l49 lab=vbn}
 C {devices/lab_pin.sym} 720 670 0 1 {name=l50 lab=vss}
@@ -146,31 +146,31 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l85 lab=vc}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l86 lab=nk}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l87 lab=vss}
 T {cascode, bank drains near 0.3 V at any ladder end} 1290 780 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MJ0 L=1 W=50 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MJ0 L=1 W=100 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l88 lab=nj}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l89 lab=vbn}
 C {devices/lab_pin.sym} 1220 990 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 1 {name=l91 lab=vss}
 T {copy of MK0} 1290 940 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1120 0 0 {name=MJ1 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1120 0 0 {name=MJ1 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1090 0 1 {name=l92 lab=j1}
 C {devices/lab_pin.sym} 1180 1120 0 0 {name=l93 lab=vbn}
 C {devices/lab_pin.sym} 1220 1150 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 1220 1120 0 1 {name=l95 lab=vss}
 T {copy of MK1} 1290 1100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MJ2 L=1 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MJ2 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l96 lab=j2}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l97 lab=vbn}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l99 lab=vss}
 T {copy of MK2} 1790 -20 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 160 0 0 {name=MJ3 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 160 0 0 {name=MJ3 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l100 lab=j3}
 C {devices/lab_pin.sym} 1680 160 0 0 {name=l101 lab=vbn}
 C {devices/lab_pin.sym} 1720 190 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1720 160 0 1 {name=l103 lab=vss}
 T {copy of MK3} 1790 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 320 0 0 {name=MJ4 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 320 0 0 {name=MJ4 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 290 0 1 {name=l104 lab=j4}
 C {devices/lab_pin.sym} 1680 320 0 0 {name=l105 lab=vbn}
 C {devices/lab_pin.sym} 1720 350 0 1 {name=l106 lab=vss}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 2180 800 0 0 {name=l149 lab=pd}
 C {devices/lab_pin.sym} 2220 770 0 1 {name=l150 lab=vdd}
 C {devices/lab_pin.sym} 2220 800 0 1 {name=l151 lab=vdd}
 T {source into the ladder top, 50 mV over Vdsat at slow_cold, code 15} 2290 780 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 960 0 0 {name=MB1 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 960 0 0 {name=MB1 L=1 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 930 0 1 {name=l152 lab=pb}
 C {devices/lab_pin.sym} 2180 960 0 0 {name=l153 lab=vbn}
 C {devices/lab_pin.sym} 2220 990 0 1 {name=l154 lab=vss}
