@@ -1,6 +1,6 @@
-Conversion of a 110% sine by the whole macro
+Conversion of a 115% sine by the whole macro
 .param code=8
-.param amplitude=0.55
+.param amplitude=0.575
 .param frequency=20.3125e6
 .param phase_deg=0
 .param delay=0

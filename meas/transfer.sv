@@ -183,8 +183,6 @@ module transfer;
       if (level[i] >= 0 && level[i] <= 63) seen[level[i]] = 1;
       if (i > 0 && level[i] < level[i - 1]) reversals++;
     end
-    missing = 0;
-    foreach (seen[k]) if (!seen[k]) missing++;
 
     // place edge k where the output first reaches k, at the interpolated zero
     // crossing of the fine latch inputs that flip there (the coarse ones only set
@@ -197,6 +195,13 @@ module transfer;
           break;
         end
     end
+
+    // A code narrower than the sweep step can fall between two rows. It is there
+    // when its interpolated edges are in order, and missing when they are reversed.
+    for (int k = 1; k <= 62; k++)
+      if (!seen[k] && edges[k + 1] > edges[k]) seen[k] = 1;
+    missing = 0;
+    foreach (seen[k]) if (!seen[k]) missing++;
 
     // end-point DNL and INL over codes 1 to 62
     lsb = (edges[63] - edges[1]) / 62.0;

@@ -12,7 +12,7 @@ line = re.compile(r"^crossing at p (-?[0-9.e+-]+): (-?[0-9.e+-]+) LSB from the l
 samples = []
 for name in sorted(os.listdir(runs)):
     log = os.path.join(runs, name, "run.log")
-    if not os.path.isfile(log):
+    if "_sample_" not in name or not os.path.isfile(log):
         continue
     found = {}
     with open(log) as handle:

@@ -1,13 +1,13 @@
 * offsets of the 19 latch stages by bisection, inside .control once latch_common and latch_supply are set
 
-* halve a 64 mV window around every latch's offset seven times, all 19 in each transient
+* halve a 128 mV window around every latch's offset eight times, all 19 in each transient
 setplot const
-let latch_low = vector(19) * 0 - 32m
-let latch_high = vector(19) * 0 + 32m
+let latch_low = vector(19) * 0 - 64m
+let latch_high = vector(19) * 0 + 64m
 let latch_trial = vector(19) * 0
 let latch_decided = vector(19) * 0
 let latch_step = 0
-while latch_step lt 7
+while latch_step lt 8
   let latch_trial = (latch_low + latch_high) / 2
   let m = 0
   while m lt 19
@@ -38,9 +38,9 @@ echo "latch offset_v" > latch_offsets.dat
 let m = 0
 while m lt 19
   let latch_offset = (latch_low[m] + latch_high[m]) / 2
-  if latch_low[m] lt -31m or latch_high[m] gt 31m
+  if latch_low[m] lt -63m or latch_high[m] gt 63m
     echo "$&m out_of_range" >> latch_offsets.dat
-    echo "latch $&m: offset beyond 32 mV"
+    echo "latch $&m: offset beyond 64 mV"
   else
     echo "$&m $&latch_offset" >> latch_offsets.dat
   end

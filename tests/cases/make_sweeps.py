@@ -34,7 +34,11 @@ def main():
     sweep(f"{folder}/sweep_late_coarse.dat", late_b=9.0)
     sweep(f"{folder}/sweep_short.dat", start=-0.3, stop=0.3)
     sweep(f"{folder}/sweep_garbled.dat", cut=1000)
-    print(f"make_sweeps: wrote nine sweeps to {folder}")
+    # half-LSB rows, with code 7 narrower than a step and between two rows, or with the
+    # crossings of latches 7 and 8 out of order
+    sweep(f"{folder}/sweep_narrow_code.dat", shifts={7: 0.1, 8: -0.6}, start=-0.5625, stop=0.5625, points=145)
+    sweep(f"{folder}/sweep_reversed_code.dat", shifts={7: 0.6, 8: -0.6}, start=-0.5625, stop=0.5625, points=145)
+    print(f"make_sweeps: wrote eleven sweeps to {folder}")
 
 
 if __name__ == "__main__":

@@ -55,6 +55,11 @@ expect wide_code dnl_lsb 0.95 1.05
 expect wide_code missing_codes 0 0
 expect missing missing_codes 4 4
 expect missing no_missing_code 0 0
+expect narrow_code missing_codes 0 0
+expect narrow_code dnl_lsb 0.68 0.72
+# the bubble corrector turns two adjacent crossings 0.2 LSB out of order into a 0.2 LSB code
+expect reversed_code missing_codes 0 0
+expect reversed_code dnl_lsb 0.78 0.82
 expect late_coarse code_reversals 1 100
 expect ideal code_reversals 0 0
 refuse short
