@@ -122,7 +122,9 @@ Findings of the first cut
        and with the real fine preamps on the ring its time constant is 271 ps
        at slow_cold.
      - serious
-     - None yet. The budget of DR-3 and the offset budget must be revisited.
+     - The folders were redesigned (FC-1). The gain at slow_cold is now 0.74,
+       but 0.45 at tt and 0.23 at fast_hot, and the time constant is about
+       500 ps. See the note on the folder below.
      - Rows ``folder_gain`` and ``folder_tau``, unmet and pending.
    * - N-2
      - The outer sides of coarse C hold about 6.5 LSB, not 8, because the fine
@@ -135,7 +137,9 @@ Findings of the first cut
      - At slow_cold with a 110% input the lowest quad source sits near 0.1 V,
        and the folder tails lose 27 mV of saturation.
      - serious
-     - None yet. A lower mirror density lowers Vdsat by about 40 mV.
+     - The bias density was halved to 0.625 uA/um, every mirror doubled in
+       width, and the quad devices widened to 64 um. The margin is now +8.5 mV
+       at slow_cold with a 110% input.
      - Row ``tail_headroom``, unmet and pending.
    * - N-4
      - folder_a's odd quad count leaves one switched tail whose C dV/dt is not
@@ -148,7 +152,8 @@ Findings of the first cut
      - Before trim, 3 mismatch samples at slow_cold showed 1 to 4 missing
        codes each, with DNL of 1.4 to 2.2 LSB.
      - serious
-     - None yet. Follows from N-1 and from offsets not yet sized to DR-4.
+     - The folder gain (FC-1). With latch offsets included, 40 of 40 samples
+       at slow_cold have no missing code.
      - Row ``no_missing_code_yield``, unmet and pending.
    * - N-6
      - No bench puts the extracted fine core back, so every row can pass on
@@ -165,13 +170,13 @@ Findings of the first cut
        and due underflow. Convert and beat will run at the code picked at
        27 C once the procedure exists.
      - ``tests/meas/convert_judge.sh`` (the in-range record must fail).
-       Running at the picked code is pending (``trim_procedure``).
+       convert and beat now run at the code the procedure picks (FC-6).
    * - N-8
      - Full scale at code 8 moves from +1.9% at 1.62 V to +4.3% at 1.98 V at
        tt, so one code may not hold the 2% row at every supply.
      - serious
-     - None yet.
-     - Row ``full_scale``, pending.
+     - FC-5 and the trim procedure (FC-6).
+     - Row ``full_scale`` (met at the nine points) and ``ladder_supply``.
    * - N-9
      - The dummy folds have no outer neighbour of their own. At fast_hot the
        crossing of folder D's dummy at p = -4 moves about 4 LSB inward, the
@@ -179,8 +184,11 @@ Findings of the first cut
        codes 0 to 3 decode as up to code 4 (DNL 2.1 LSB at code 3). The
        in-range end crossings are still within 0.3 LSB.
      - serious
-     - None yet.
-     - Rows ``dnl`` and ``inl`` at fast_hot, pending.
+     - Sharper folds (FC-1). The crossings from p = -8 to -1 still bunch into
+       p = -4.5 to -0.4 at fast_hot, but they stay in order, so codes 0 to 3
+       decode right and the transfer rows hold.
+     - Rows ``dnl`` and ``inl`` at fast_hot (met). Row ``end_crossings``
+       (p = -8 to 72, unmet at fast_hot).
 
 
 Review of the first cut
@@ -310,11 +318,32 @@ signoff runs ngspice in HSPICE compatibility mode (``ngbehavior=hsa``). In that
 mode a DC sweep solves a full operating point at every point instead of
 starting Newton from the previous point, so a circuit whose operating point
 needs gmin stepping pays for it at every point. Small reproductions at ss and
--20 C showed three kinds of device that stop Newton from converging directly:
+-20 C showed three kinds of device that stop Newton from converging directly from
+a cold start:
 nfet_01v8 mirrors at L = 2 um (the bias family is now L = 1 um), the trim
 DAC's L = 0.15 um switches in deep triode, and 2 um fingers of nfet_01v8_lvt
 at L = 0.5 um in the coarse preamps. The DC transfers, the trim windows and
 the headroom sweep are therefore slow ramps in a transient, where every point
 starts from the one before. A 10 us ramp over +-0.65 V placed the in-range
 crossings within 0.007 LSB of a 1/10 LSB DC sweep at 27 C, and took 3.6 s at
-slow_cold, against about 60 s for a half-LSB DC sweep.
+slow_cold, against about 60 s for a half-LSB DC sweep. The whole front end's
+operating point still needs one gmin stepping at the start of each analysis when
+cold, and its cause was not found in the time given to it.
+
+The folder after FC-1
+---------------------
+
+The folders now have quads of nfet_01v8_lvt (W = 64 um, L = 0.15 um) in weak
+inversion, a common-gate device on each output with about 0.3 mA standing,
+DC-subtracting PMOS sources mirrored from the tail bias, 1.73 kohm res_high_po
+loads, and a ring of 260 ohm segments with series resistors of 540 and 140 ohm in
+front of the preamps on the folder nodes and the quarter taps. The rows
+``folder_gain`` (0.7) at tt and fast_hot, ``folder_gain_hot`` (0.35) and
+``folder_tau`` (220 ps) are still unmet after this first attempt. The kit's lvt
+model gives a subthreshold slope factor near 1.65, not the 1.25 the plan assumed,
+so a pair one fold away is only about 84% switched at 85 C and the neighbours
+cancel about half of the slope there. The gain at fast_hot is about a third of the
+gain at slow_cold, so the 0.35 floor would need about 1.05 when cold. The gain over
+time constant is about 1.45 per ns at slow_cold, set by the transconductance of the
+quads and the 16 preamps' input capacitance, so 0.7 at 220 ps needs about twice the
+tail current or half the preamp capacitance.

@@ -17,6 +17,8 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **No folding.** W = 8.4 um, L = 0.4 um quads in moderate inversion gave almost no fold output, because adjacent folds cancelled. The quads are W = 32 um, L = 0.35 um now.
 - **Interior crossing errors near 1.9 LSB.** Ring segments of 850 ohm made the interpolated taps lag by about 90 ps. They are 184 ohm now.
 - **Floating ring bodies.** interp_ladder had no vss port, so the resistor bodies floated and every DC point went through gmin stepping. The port was added.
+- **Near-sine folds (FC-1).** The first cut's quads ran in moderate inversion and its loads carried all the DC, so the gain at a crossing was 0.22 at slow_cold and 0.086 at fast_hot. The quads are now in weak inversion, the DC is taken by PMOS sources at the common-gate sources, and the loads are 1.73 kohm. The gain is 0.74 at slow_cold but 0.45 at tt and 0.23 at fast_hot, because the lvt model's slope factor is near 1.65, and the time constant is about 500 ps with the 16 preamps on the ring (first attempt).
+- **Tails out of saturation at 1.62 V (N-3).** With the input at 0.725 V the dummy and balance pairs left their tails 18 mV short when cold. The bias density was halved (Vdsat 91 to 72 mV) and the quads widened from 48 to 64 um (about 10 mV less Vgs). The margin is +8.5 mV.
 - **folder_a crossing moved 0.79 LSB at full slope.** Its odd quad count leaves one tail charge uncancelled. A half-size pair that is always on now cancels it.
 
 ## Comparators
@@ -39,6 +41,11 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 
 ## Benches
 
+- **Latch deck five times slower with the front end in it.** Bisecting the latch offsets beside the whole front end took about 40 s a run, because every short transient began with a cold operating point of the front end. The sweep now writes the preamps' output common modes, and the latch deck holds only the latches, the clock buffer and the preamp load resistors (about 10 s).
+- **Latch offsets beyond the window.** One of 760 latches in a 40-sample run sat beyond 32 mV, and the measurement refused the run. The bisection window is 128 mV wide now.
+- **Missing codes that were not missing.** At half-LSB steps a code narrower than the step can fall between two rows, and the measurement counted it as missing (8 of 40 samples). A code is now missing only when its interpolated edges are out of order.
+- **d_cosim found no library in the trimmed benches.** ngspice expands $ROOT in an include path but not in a model's string, and the encoder's path sits two includes down. The trimmed bench script inlines the project's includes.
+- **A 110% tone never due over-range at fast_hot.** Full scale is about 5% wide at 85 C, so a 110% tone peaked 0.3 LSB short of the judge's 2 LSB margin beyond the last code. The convert tone is 115%.
 - **Every cold DC point through gmin stepping.** signoff runs ngspice in HSPICE compatibility mode, in which a DC sweep solves a whole operating point at each point. At ss and -20 C the front end's operating point needs gmin stepping, so every point paid for it (281 s for a cold transfer sweep against 12 s at tt). Small reproductions pinned three kinds of device: nfet_01v8 mirrors at L = 2 um, the trim DAC's L = 0.15 um switches in deep triode, and nfet_01v8_lvt fingers of 2 um at L = 0.5 um. The bias mirrors are L = 1 um now, and the DC transfers run as slow ramps in a transient, where each point starts from the one before.
 
 - **DC sweep of the whole analog path never converged.** The SR latches and the precharged StrongARM latches are bistable, so every point fell back to a transient operating point and the run timed out. DC benches now stop at the latch inputs (safefold_front).
