@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Seconds per bench of a sign-off run"""
 # report.json gives only the whole spec check's time, so each run's time is taken
-# from its folder: from run.sp (written at the start) to the last file written.
+# from its folder: from run.sp or header.spice (written at the start) to the last
+# file written.
 import os
 import sys
 
@@ -16,7 +17,9 @@ for bench in sorted(os.listdir(root)):
         names = [os.path.join(path, name) for name in os.listdir(path)]
         if not names:
             continue
-        start = min(os.path.getmtime(name) for name in names if name.endswith("cells.spice") or name.endswith("run.sp"))
+        # signoff writes run.sp, or header.spice for a command bench, before the run starts
+        first = [name for name in names if name.endswith(("run.sp", "header.spice", "cells.spice"))] or names
+        start = min(os.path.getmtime(name) for name in first)
         end = max(os.path.getmtime(name) for name in names)
         total += end - start
         runs += 1
