@@ -15,13 +15,10 @@ for bench in $benches; do
   for corner in $corners; do
     echo "crossed corners: $bench at $corner"
     log="$out/$bench.$corner.log"
-    if signoff sim "$config" "$bench" --corner "$corner" >"$log" 2>&1; then
-      status=ran
-    else
-      status=failed
-    fi
+    # signoff sim exits non-zero when a row is missed, so its summary line tells whether it ran
+    signoff sim "$config" "$bench" --corner "$corner" >"$log" 2>&1 || true
     table="build/signoff/crossed.sim.$bench/spec/table.md"
-    if [ "$status" = ran ] && [ -f "$table" ]; then
+    if grep -q "^Not a sign-off" "$log" && [ -f "$table" ]; then
       tail -n +3 "$table" | sed "s/^/$bench|$corner|/" >>"$out/values.csv"
     else
       echo "$bench|$corner|failed, see $log" >>"$out/values.csv"
@@ -33,11 +30,12 @@ done
 echo "crossed corners: untrimmed at ss_cold_res_low, 40 samples"
 log="$out/untrimmed.ss_cold_res_low.log"
 table=build/signoff/crossed.sim.untrimmed/spec/table.md
-if signoff sim "$config" untrimmed --corner ss_cold_res_low >"$log" 2>&1 && [ -f "$table" ]; then
+signoff sim "$config" untrimmed --corner ss_cold_res_low >"$log" 2>&1 || true
+if grep -q "^Not a sign-off" "$log" && [ -f "$table" ]; then
   tail -n +3 "$table" | sed "s/^/untrimmed|ss_cold_res_low|/" >>"$out/values.csv"
 else
   echo "untrimmed|ss_cold_res_low|failed, see $log" >>"$out/values.csv"
 fi
 
-python3 tools/crossed_table.py "$out/values.csv" doc/crossed_corners.md
+python3 tools/crossed_table.py "$out/values.csv" doc/crossed_corners.md "$(git rev-parse --short HEAD)"
 echo "crossed corners: table in doc/crossed_corners.md"
