@@ -40,3 +40,11 @@ C {devices/lab_pin.sym} 200 610 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l16 lab=outp}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l17 lab=vss}
 T {matched to R1} 290 620 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CN1 W=1.6 L=1.6 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l18 lab=inp}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l19 lab=outp}
+T {about 5 fF, cancels the Miller part of M1's Cgd: 21 to 42 fF into the ring over the corners instead of 61 to 69 fF} 790 -20 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 160 0 0 {name=CN2 W=1.6 L=1.6 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 700 130 0 0 {name=l20 lab=inn}
+C {devices/lab_pin.sym} 700 190 0 0 {name=l21 lab=outn}
+T {matched to CN1} 790 140 0 0 0.2 0.2 {layer=8}
