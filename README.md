@@ -2,7 +2,7 @@
 
 safefold-adc is a 6-bit, 200 MS/s folding-and-interpolating ADC, built as a hard macro for a SKY130 receiver in a 400 Mb/s PAM4 plastic-optical-fibre link. It sits at the baud-rate front end of the DSP. Four folding amplifiers with dummy end folds, a 32-resistor interpolation ring and 16 fine comparators resolve the folded signals, and three folded coarse comparators set the region and the flags. The 19 StrongARM latches sample the folded signals directly on the rising clock edge, so there is no track-and-hold. A 4-bit binary-weighted trim DAC sets the reference ladder current, and with it full scale, in 3% steps. The SystemVerilog encoder corrects bubbles, counts the cyclic fine code, synchronises it with the coarse region and registers a binary code with overflow and underflow flags.
 
-This is the first cut. Every analog block is transistors on the schematic, the whole macro converts at the typical corner, and every transistor row of the specification has its bench. The model, the SNDR bench and the encoder flow are not built yet. Nothing is drawn yet, and several rows are still unmet (see Status).
+This is the second cut. The folders were redesigned for sharp folds (weak-inversion quads, common-gate outputs, DC-subtracting current sources and a delay-equalised interpolation ring), every latch decides with its own offset in the DC benches, and the trim code is picked by a SystemVerilog tester sequence at 27 C and 1.8 V before every bench that judges a trimmed part. Every analog block is transistors on the schematic, and the whole macro converts at every corner. The model, the SNDR bench, the encoder flow and the fine core layout are not built yet, and several rows are still unmet (see Status).
 
 ## Key parameters
 
@@ -115,19 +115,25 @@ This cut converts at the typical corner and meets the power, follower headroom, 
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Yosys and the `signoff` command. `signoff` is the project's sign-off tool. It is not part of this repository and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
-Build everything from source and convert a 110% test tone at the typical corner:
+Build everything from source, pick the trim code and convert a 115% test tone at the typical corner:
 
 ```
 make tone
 ```
 
-Run the tests and the whole sign-off (this is what CI runs, about 30 minutes on 8 cores):
+Run the tests and the whole sign-off (this is what CI runs):
 
 ```
 make test
 ```
 
 `make build` netlists the xschem schematics, compiles the measurements, the co-simulation library and the encoder's gate netlist. `make test-measures` and `make encoder-bench` run the short tests on their own. To simulate one bench at one corner, use `signoff sim signoff/safefold.toml BENCH --corner tt`.
+
+Two longer runs are kept out of CI and recorded in `doc/`. `make crossed-corners` runs the block benches at the crossings that the operating ranges allow (ss at -20 C and 1.62 V with res low, ff at 85 C and 1.62 V with res high, sf and fs, tt with res high and res low) and the untrimmed yield at ss, -20 C, res low, through `corners/crossed.toml`, and writes `doc/crossed_corners.md`. `make folder-mismatch` runs the fine core over 40 mismatch samples at slow_cold and writes each crossing's sigma to `doc/folder_mismatch.md`.
+
+## Trim procedure
+
+The trim code is picked as a production tester would, at 27 C and 1.8 V. With the trim pins at code 8, the input is ramped slowly through windows around the first and last code edges (codes 1 and 63), and full scale is taken as 64/62 of the distance between them. Because the ladder current is 25 steps plus one step for each code, the full scale of every code is predicted from that ramp, and the code nearest 1.00 V is picked. If that is not code 8, the input is ramped once more at the picked code, and the prediction is made again from both ramps. The procedure is `meas/trim_procedure.sv`, and `scripts/trim_procedure.sh` runs it on the transistors of a sign-off run.
 
 ## Repository
 
@@ -136,10 +142,13 @@ make test
 | `xschem/` | leaf cells as xschem schematics and symbols, each device with the reason for its size beside it |
 | `spice/` | hand-written subcircuits above the leaves, up to `safefold_adc` |
 | `rtl/` | encoder and its d_cosim wrapper |
-| `meas/` | SystemVerilog measurements: convert judge, beat error, DC transfer |
-| `benches/` | ngspice decks of the sign-off benches, with their post scripts |
+| `meas/` | SystemVerilog measurements and the trim procedure: convert judge, beat error, DC transfer, trim |
+| `benches/` | ngspice decks of the sign-off benches, with their post scripts and shared pieces in `benches/lib/` |
+| `scripts/` | the trim procedure and trimmed-bench runners, the encoder bench, the longer recorded runs |
+| `corners/` | the crossed-corner configuration, kept outside `signoff/` because it has no lock of its own |
 | `tb/`, `tests/` | encoder bench and reset test, tests of the measurements, test inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes, the recorded crossed-corner and mismatch runs, plots |
+| `tools/` | the scripts that write the recorded tables and plots, and the bench seconds of a run |
 
 The schematics in `xschem/` are the sources of the leaf cells. Edit them in xschem, and `make` netlists them.
