@@ -339,7 +339,9 @@ DC-subtracting PMOS sources mirrored from the tail bias, 1.73 kohm res_high_po
 loads, and a ring of 260 ohm segments with series resistors of 540 and 140 ohm in
 front of the preamps on the folder nodes and the quarter taps. The rows
 ``folder_gain`` (0.7) at tt and fast_hot, ``folder_gain_hot`` (0.35) and
-``folder_tau`` (220 ps) are still unmet after this first attempt. The kit's lvt
+``folder_tau`` (220 ps) are still unmet. Neutralising the fine preamps' Miller
+capacitance (a second attempt on the time constant) brought it from about 500 ps
+to about 300 ps and the beat error within its row. The kit's lvt
 model gives a subthreshold slope factor near 1.65, not the 1.25 the plan assumed,
 so a pair one fold away is only about 84% switched at 85 C and the neighbours
 cancel about half of the slope there. The gain at fast_hot is about a third of the

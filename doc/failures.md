@@ -24,6 +24,7 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 ## Comparators
 
 - **Tails at a quarter of their current.** The preamp tail was sized against the old bias diode. Tails are now finger multiples of the present diode.
+- **Beat error from the ring's time constant.** With the redesigned folders the beat error was 2.16 LSB at slow_cold and 1.73 at tt. The errors repeated every 64 samples and were smooth in the input phase, so they came from the fine path: the folders' time constant (about 500 ps with the preamps) filters the folded waveform, which a delay fit cannot absorb. About a third of each preamp's 69 fF input capacitance was Miller capacitance that moved with the signal. A 5 fF MIM cap from each input to the opposite output cancels it, the input capacitance falls to 22 to 41 fF, and the beat error is now 1.05 LSB at tt, 1.24 at slow_cold and 0.86 at fast_hot. A smaller input pair gave a similar gain at the cost of offset.
 - **Decisions that followed the last result.** The NAND latch loads the StrongARM outputs differently in each state, which gave an offset over 12 mV. Two inverters per side now buffer the StrongARM outputs.
 - **Coarse B and C offset of about 100 mV.** The balance-mirror drains sat on outp alone, so the latch kickback became a differential offset. The balance current now flows through lvt devices with matching off devices on outn.
 - **C thresholds lost at p = 0 and 64.** A balance device on vinp alone starved its tail at a low input. The balance tail now has two devices, gated by vinp and vinn.
