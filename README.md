@@ -36,65 +36,77 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `signoff run signoff/safefold.toml` of commit `a0a7384`, made by `.ci/run` in a clean clone on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The run ended in SIGNOFF OPEN.
+The figures below come from one `signoff run signoff/safefold.toml` of commit `f2f0c51`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot. The run ended in SIGNOFF OPEN, with both planted faults caught.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | converts_typical | 0 gross errors | 0 | tt | met |
-| converts | 0 gross errors | 0 at tt and fast_hot; no figure at slow_cold | slow_cold | open, because at code 8 the 110% tone never reaches over-range there and the judge refuses the record |
-| dnl | 0.5 LSB | 2.08 (0.13 at tt) | fast_hot | open |
-| inl | 0.75 LSB | 2.00 (0.47 at tt) | fast_hot | open |
+| converts | 0 gross errors | 0 | all | met |
+| dnl | 0.5 LSB | 0.103 | fast_hot | met |
+| inl | 0.75 LSB | 0.304 | slow_cold | met |
 | missing_codes | 0 | 0 | all | met |
-| monotonic | 0 reversals | 4 (0 at tt) | fast_hot | open |
-| no_missing_code_yield | 0.95 of 40 | 0.10 | slow_cold | open |
-| beat_error | 1.5 LSB | 3.01 (1.49 at tt, 1.02 at slow_cold) | fast_hot | open |
+| monotonic | 0 reversals | 0 | all | met |
+| no_missing_code_yield | 0.95 of 40 | 0.975 (39 of 40, latch offsets included) | slow_cold | met |
+| beat_error | 1.5 LSB | 1.236 (1.048 at tt, 0.858 at fast_hot) | slow_cold | met |
+| beat_error_stretch (printed) | 1.0 LSB | 1.236 | slow_cold | stretch, missed |
 | model_agreement | 0.3 LSB | not measured, no model | | open |
-| full_scale | +-2% | 18.7% at code 8 (1.9% at tt, 1.62 V) | slow_cold, 1.98 V | open, because the trim procedure is not built |
-| full_scale_untrimmed (printed) | | -11.6% to +18.7% | | stretch |
-| full_scale_drift (printed) | | 3.2% to 5.9% | | stretch |
-| trim_offset | 0.25 LSB | 0.00 | all | met |
+| full_scale | +-2% | -1.377 (0.705 the other way) | slow_cold, 1.62 V | met |
+| full_scale_untrimmed (printed) | | -14.7% to +13.4% | | stretch |
+| full_scale_drift (printed) | | 4.4% to 5.5% | | stretch |
+| trim_offset | 0.25 LSB | 0.0001 | all | met |
 | sndr | 33 dB | not measured, no model | | open |
-| power | 18 mW | 14.96 | tt | met |
-| tail_headroom | 0 mV | -27.3 | slow_cold | open |
-| follower_headroom | 0 mV | 76.2 | slow_cold | met |
+| power | 18 mW | 15.46 | tt | met |
+| tail_headroom | 0 mV | 8.5 | slow_cold | met |
+| follower_headroom | 0 mV | 126.7 | slow_cold | met |
 | logic_bench | 0 failures | 0 (2 listed misses) | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, setup_slack, hold_slack | | not measured, no flow | | open |
 
-The project's own rows cover findings of the design review (see `doc/design_review.rst`).
+The project's own rows cover findings of the design review (see `doc/design_review.rst`) and the plan's budgets.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| end_crossings | 0.5 LSB | 0.30 | slow_cold | met |
+| end_crossings (p = -8 to 72) | 0.5 LSB | 4.25 (0.64 at slow_cold) | fast_hot | open |
 | fold_polarity | 0 | 0 | all | met |
-| folder_gain | 0.7 | 0.086 (0.22 at slow_cold) | fast_hot | open |
-| folder_tau | 220 ps | 271 | slow_cold | open |
-| mid_tracking | 20 mV | 16.0 | slow_cold | met |
+| folder_gain | 0.7 | 0.232 (0.736 at slow_cold) | fast_hot | open |
+| folder_gain_hot | 0.35 | 0.232 | fast_hot | open |
+| folder_tau | 220 ps | 330 (299 at slow_cold) | fast_hot | open |
+| tap_skew | 10 ps | 7.7 | slow_cold | met |
+| mid_tracking | 20 mV | 10.7 | slow_cold | met |
+| cascode_headroom | 50 mV | 134.9 | slow_cold | met |
+| source_headroom | 50 mV | 556.2 | slow_cold | met |
+| trim_headroom | 50 mV | 58.0 | slow_cold | met |
+| ladder_supply | 0.5% | 0.78 | slow_cold | open |
 | comparator_decisions | 0 | 0 | all | met |
-| coarse_thresholds | 6 LSB | 1.40 | fast_hot | met |
-| slew_offset | +-0.2 LSB | -0.10 | tt | met |
+| coarse_thresholds | 6 LSB | 1.20 | fast_hot | met |
+| slew_offset | +-0.2 LSB | -0.04 | tt | met |
 
-Seconds of each bench in that run, summed over its runs. report.json gives only the whole check's time (2025 s on 8 cores), so these come from the run folders through `tools/bench_seconds.py`. Each run is one single-threaded ngspice process.
+![The 16 fine latch inputs against input position at the three corners](doc/plots/fine_latch_inputs.png)
+
+The plot shows the 16 fine latch inputs of the transfer runs of that sign-off (`tools/plot_latch_inputs.py` on its `build/signoff/safefold/spec`). The folds reach about 380 mV at slow_cold, 220 mV at tt and 110 mV at fast_hot, against 150, 75 and 22 mV in the first cut.
+
+Seconds of each bench in that run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (662 s on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include their trim procedure. The total is about 4,500 CPU seconds, and the two planted faults took 17 s more.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| untrimmed | 40 | 6000 |
-| trim | 9 | 4663 |
-| beat | 3 | 1714 |
-| convert | 3 | 1380 |
-| power | 1 | 496 |
-| transfer | 3 | 373 |
-| comparator_tb | 3 | 257 |
-| comparator_coarse_tb | 3 | 174 |
-| headroom | 3 | 83 |
-| fine_core_dc | 3 | 76 |
-| fine_core_slew | 1 | 31 |
-| folder_pole | 3 | 4 |
-| encoder_bench | 1 | 0.3, timed apart with the build in place, because a command bench leaves no run folder |
+| beat | 3 | 1497 |
+| convert | 3 | 1319 |
+| untrimmed | 40 | 613 |
+| power | 1 | 364 |
+| comparator_tb | 3 | 317 |
+| comparator_coarse_tb | 3 | 189 |
+| trim | 9 | 109 |
+| transfer | 3 | 66 |
+| folder_pole | 3 | 30 |
+| fine_core_slew | 1 | 17 |
+| headroom | 3 | 13 |
+| fine_core_dc | 3 | 6 |
+| trim_supply | 3 | 2 |
+| encoder_bench | 1 | under 1, with its build already made by the tests |
 
 ## Status
 
-This cut converts at the typical corner and meets the power, follower headroom, trim offset and logic rows. Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The main open points are the folder gain (0.22 at slow_cold against a budget of 0.7), which makes the untrimmed yield fail, the end crossings of the dummy folds at fast_hot, the folder tail headroom at slow_cold, and the parts not built yet: the trim procedure, the real-number model, the encoder's OpenROAD flow, the fine core layout and the planted faults.
+This cut converts at every corner and meets every row of the specification that has a transistor bench: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, full scale with the picked code, trim offset, power, headroom and the logic rows, all on the schematic. Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The open points are the folder's own budget rows (gain at tt and fast_hot, time constant, the end crossings beyond the range at fast_hot), the ladder current's supply sensitivity, the misses at the crossed corners (`doc/crossed_corners.md`, among them the untrimmed yield at ss, -20 C, res low), and the parts not built yet: the fine core layout and its extraction, the real-number model and the SNDR bench, the encoder's OpenROAD flow and the layout and model faults.
 
 ## Pins
 
