@@ -41,7 +41,7 @@ $(BUILD)/meas/beat_error/beat_error: meas/record_pkg.sv meas/beat_error.sv
 	verilator $(MEASURE_FLAGS) --top-module beat_error -Mdir $(@D) $^ -o beat_error >/dev/null
 
 # the transfer decodes through the encoder RTL itself
-$(BUILD)/meas/transfer/transfer: meas/transfer.sv rtl/encoder.sv
+$(BUILD)/meas/transfer/transfer: meas/sweep_pkg.sv meas/transfer.sv rtl/encoder.sv
 	@mkdir -p $(@D)
 	verilator $(MEASURE_FLAGS) --timing --top-module transfer -Mdir $(@D) $^ -o transfer >/dev/null
 

@@ -91,18 +91,25 @@ package sweep_pkg;
     return 1;
   endfunction
 
-  // Mean zero crossing of the fine latch inputs that change sign between rows
-  // i - 1 and i, or of the coarse ones where no fine input does. The coarse
-  // inputs only set the region, so the fine ones place the edge whenever they can.
-  function automatic real crossing(const ref sweep_t sweep, input int i);
+  // Zero crossing of edge k between rows i - 1 and i, each latch input less its
+  // shift (the latch offsets, or zero). Fine latch k mod 16 sets edge k, so its own
+  // crossing is taken when it flips there, because at half-LSB rows two edges can
+  // share a row. Otherwise the mean of the fine ones that flip, or of the coarse
+  // ones where no fine input does, since the coarse inputs only set the region.
+  function automatic real crossing(const ref sweep_t sweep, input int i, input int k,
+                                   input real shift [Latches]);
     real sum, lower, upper;
     int count;
+    lower = sweep.latch_input[i - 1][k % FineLatches] - shift[k % FineLatches];
+    upper = sweep.latch_input[i][k % FineLatches] - shift[k % FineLatches];
+    if ((lower > 0.0) != (upper > 0.0))
+      return sweep.input_volts[i - 1] + (sweep.input_volts[i] - sweep.input_volts[i - 1]) * lower / (lower - upper);
     sum = 0;
     count = 0;
     for (int pass = 0; pass < 2 && count == 0; pass++)
       for (int m = pass == 0 ? 0 : FineLatches; m < (pass == 0 ? FineLatches : Latches); m++) begin
-        lower = sweep.latch_input[i - 1][m];
-        upper = sweep.latch_input[i][m];
+        lower = sweep.latch_input[i - 1][m] - shift[m];
+        upper = sweep.latch_input[i][m] - shift[m];
         if ((lower > 0.0) != (upper > 0.0)) begin
           sum += sweep.input_volts[i - 1]
                  + (sweep.input_volts[i] - sweep.input_volts[i - 1]) * lower / (lower - upper);

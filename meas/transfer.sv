@@ -1,17 +1,14 @@
 // Static transfer through the encoder
 
 module transfer;
+  import sweep_pkg::*;
 
-  localparam int MaxPoints = 20000;
-  localparam int Latches = 19;
 
   string path, offsets_path;
-  int handle, status, points, index;
+  int handle, status, index;
   string header, word;
-  real input_volts [MaxPoints];
-  int level [MaxPoints];
-  real value [Latches];
-  real latch_input [MaxPoints][Latches];
+  sweep_t sweep;
+  int level [MaxRows];
   real offset [Latches];
   real shift [Latches];
   bit with_offsets;
@@ -44,38 +41,9 @@ module transfer;
     with_offsets = $value$plusargs("offsets=%s", offsets_path);
 
     // read the sweep: input, then 16 fine and 3 coarse latch inputs
-    handle = $fopen(path, "r");
-    if (handle == 0) begin
-      $display("transfer: cannot open %s", path);
-      $fatal(1);
-    end
-    status = $fgets(header, handle);
-    points = 0;
-    while (!$feof(handle)) begin
-      status = $fscanf(handle, " %f", input_volts[points]);
-      if (status != 1) break;
-      foreach (value[i]) begin
-        status = $fscanf(handle, " %f", value[i]);
-        if (status != 1) begin
-          $display("transfer: %s row %0d is short", path, points);
-          $fatal(1);
-        end
-      end
-      if (points > 0 && input_volts[points] <= input_volts[points - 1]) begin
-        $display("transfer: %s input does not rise at row %0d", path, points);
-        $fatal(1);
-      end
-
-      foreach (value[i]) latch_input[points][i] = value[i];
-      points++;
-      if (points >= MaxPoints) begin
-        $display("transfer: %s has over %0d rows", path, MaxPoints);
-        $fatal(1);
-      end
-    end
-    $fclose(handle);
-    $display("transfer: %0d points from %.4f V to %.4f V", points, input_volts[0],
-             input_volts[points - 1]);
+    if (!read_sweeps(path, sweep)) $fatal(1);
+    $display("transfer: %0d sweep.count from %.4f V to %.4f V", sweep.count, sweep.input_volts[0],
+             sweep.input_volts[sweep.count - 1]);
 
     // read the latch offsets: a header, then one row of index and volts per latch
     foreach (offset[m]) offset[m] = 0.0;
@@ -161,9 +129,9 @@ module transfer;
   task automatic measure();
     // decide each latch and decode through the encoder
     rst_n = 0;
-    for (int i = 0; i < points; i++) begin
-      for (int m = 0; m < 16; m++) fine[m] = latch_input[i][m] - shift[m] > 0.0;
-      for (int m = 0; m < 3; m++) coarse[m] = latch_input[i][16 + m] - shift[16 + m] > 0.0;
+    for (int i = 0; i < sweep.count; i++) begin
+      for (int m = 0; m < 16; m++) fine[m] = sweep.latch_input[i][m] - shift[m] > 0.0;
+      for (int m = 0; m < 3; m++) coarse[m] = sweep.latch_input[i][16 + m] - shift[16 + m] > 0.0;
       #1 rst_n = 1;
       repeat (2) begin
         #1 clk = 1;
@@ -171,15 +139,15 @@ module transfer;
       end
       level[i] = unf ? -1 : (ovf ? 64 : int'(code));
     end
-    if (points < 100 || level[0] != -1 || level[points - 1] != 64) begin
-      $display("transfer: the sweep must run from underflow to overflow with 100 points or more");
+    if (sweep.count < 100 || level[0] != -1 || level[sweep.count - 1] != 64) begin
+      $display("transfer: the sweep must run from underflow to overflow with 100 sweep.count or more");
       $fatal(1);
     end
 
     // count reversals and codes seen
     reversals = 0;
     foreach (seen[k]) seen[k] = 0;
-    for (int i = 0; i < points; i++) begin
+    for (int i = 0; i < sweep.count; i++) begin
       if (level[i] >= 0 && level[i] <= 63) seen[level[i]] = 1;
       if (i > 0 && level[i] < level[i - 1]) reversals++;
     end
@@ -189,9 +157,9 @@ module transfer;
     // the region), so that the edge does not depend on the sweep step
     for (int k = 0; k <= 64; k++) begin
       edges[k] = 0;
-      for (int i = 1; i < points; i++)
+      for (int i = 1; i < sweep.count; i++)
         if (level[i] >= k && level[i - 1] < k) begin
-          edges[k] = crossing(i, k);
+          edges[k] = crossing(sweep, i, k, shift);
           break;
         end
     end
@@ -226,30 +194,5 @@ module transfer;
       end
     end
   endtask
-
-  // Zero crossing of edge k between rows i - 1 and i
-  // Take the crossing of fine latch k mod 16, which sets edge k, when it flips there, because with
-  // half-LSB rows two edges can share a row. Otherwise take the mean of the fine latches that flip,
-  // then of the coarse ones.
-  function automatic real crossing(input int i, input int k);
-    real sum, lower, upper;
-    int count;
-    lower = latch_input[i - 1][k % 16] - shift[k % 16];
-    upper = latch_input[i][k % 16] - shift[k % 16];
-    if ((lower > 0.0) != (upper > 0.0))
-      return input_volts[i - 1] + (input_volts[i] - input_volts[i - 1]) * lower / (lower - upper);
-    sum = 0;
-    count = 0;
-    for (int pass = 0; pass < 2 && count == 0; pass++)
-      for (int m = pass == 0 ? 0 : 16; m < (pass == 0 ? 16 : 19); m++) begin
-        lower = latch_input[i - 1][m] - shift[m];
-        upper = latch_input[i][m] - shift[m];
-        if ((lower > 0.0) != (upper > 0.0)) begin
-          sum += input_volts[i - 1] + (input_volts[i] - input_volts[i - 1]) * lower / (lower - upper);
-          count++;
-        end
-      end
-    return count > 0 ? sum / count : 0.5 * (input_volts[i] + input_volts[i - 1]);
-  endfunction
 
 endmodule

@@ -11,6 +11,7 @@ module trim_procedure;
   localparam real MaxStep = 0.02;
 
   sweep_t ramp;
+  real no_shift [Latches];
   int level [MaxRows];
   string path;
   int ramps, best, code_read;
@@ -32,6 +33,7 @@ module trim_procedure;
   initial begin
     clk = 0;
     rst_n = 0;
+    foreach (no_shift[m]) no_shift[m] = 0.0;
     fine = '0;
     coarse = '0;
     target = 1.0;
@@ -147,8 +149,8 @@ module trim_procedure;
     end
     check_step(first_row, $sformatf("code %0d ramp", code_value));
     check_step(last_row, $sformatf("code %0d ramp", code_value));
-    first_edge = crossing(ramp, first_row);
-    last_edge = crossing(ramp, last_row);
+    first_edge = crossing(ramp, first_row, 1, no_shift);
+    last_edge = crossing(ramp, last_row, 63, no_shift);
     if (last_edge <= first_edge) begin
       $display("trim: code %0d ramp has its last edge below its first", code_value);
       $fatal(1);
@@ -171,7 +173,7 @@ module trim_procedure;
     row = 0;
     for (int i = 1; i < ramp.count && row == 0; i++) if (level[i] >= 32 && level[i - 1] < 32) row = i;
     check_step(row, "mid-scale window");
-    result = crossing(ramp, row);
+    result = crossing(ramp, row, 32, no_shift);
   endtask
 
   // An edge found across the gap between two windows has no crossing to interpolate.
