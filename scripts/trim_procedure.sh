@@ -10,12 +10,10 @@ max_ramps=4
 
 [[ -x "$measure" ]] || { echo "Error: trim: $measure is not built (make measures)"; exit 1; }
 
-# stop on any line of an ngspice log that voids its results
-check_log() {
-  if grep -E -m3 '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|Undefined parameter|Unable to open input file|^Too (few|many) parameters' "$1" >&2; then
-    echo "Error: trim: ngspice failed, see $1"
-    exit 1
-  fi
+source "$root/benches/lib/ngspice_run.sh"
+
+# stop unless the log shows the analysis at 27 C
+check_temperature() {
   if ! grep -q 'Doing analysis at TEMP = 27.0' "$1"; then
     echo "Error: trim: $1 shows no analysis at 27 C"
     exit 1
@@ -50,12 +48,8 @@ ramp() {
     echo ".end"
   } >"$deck"
   echo "trim: ramping code $code, windows $low_from to $low_to V and $high_from to $high_to V"
-  (cd "$folder" && ROOT=$root ngspice -b "$deck" >"${deck%.sp}.log" 2>&1) || {
-    echo "Error: trim: ngspice stopped on $deck"
-    exit 1
-  }
-  check_log "${deck%.sp}.log"
-  echo "trim: $(grep -c 'Starting dynamic gmin' "${deck%.sp}.log" || true) gmin notes in the code $code ramp"
+  run_ngspice trim "$deck" "${deck%.sp}.log"
+  check_temperature "${deck%.sp}.log"
 }
 
 # The first ramp at code 8 covers full scales from 0.78 to 1.21 V: the process

@@ -8,6 +8,7 @@ folder=${SIGNOFF_DIR:?needs SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?needs SIGNOFF_HEADER}
 netlist=${SIGNOFF_NETLIST:?needs SIGNOFF_NETLIST}
 [[ -f "$deck" ]] || { echo "Error: trimmed bench: no deck $deck"; exit 1; }
+source "$root/benches/lib/ngspice_run.sh"
 
 # pick the code at 27 C and 1.8 V
 bash "$root/scripts/trim_procedure.sh"
@@ -51,16 +52,7 @@ run=$folder/trimmed_run.sp
 } >"$run" || { echo "Error: trimmed bench: $deck has no .control or .end line"; exit 1; }
 
 echo "trimmed bench: $deck at code $code, $SIGNOFF_VDD V and $SIGNOFF_TEMP C"
-(cd "$folder" && ROOT=$root ngspice -b "$run" >"${run%.sp}.log" 2>&1) || {
-  echo "Error: trimmed bench: ngspice stopped on $run"
-  exit 1
-}
-if grep -E -m3 '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|Undefined parameter|Unable to open input file|^Too (few|many) parameters|measure.*failed|= *failed *$' "${run%.sp}.log" >&2; then
-  echo "Error: trimmed bench: the run failed, see ${run%.sp}.log"
-  exit 1
-fi
-grep -q 'Doing analysis at TEMP' "${run%.sp}.log" || { echo "Error: trimmed bench: $run ran no analysis"; exit 1; }
-echo "trimmed bench: $(grep -c 'Starting dynamic gmin' "${run%.sp}.log" || true) gmin notes in the run"
+run_ngspice "trimmed bench" "$run" "${run%.sp}.log"
 
 # every figure that the deck printed, then the post script's
 grep -E '^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+' "${run%.sp}.log" || true

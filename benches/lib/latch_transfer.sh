@@ -4,7 +4,7 @@ set -euo pipefail
 deck=$1
 code=${2:-}
 export ROOT=$PWD
-errors='^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|^Warning from checkvalid|^Warning: ((upper|lower) limit|IC on non-existent node)'
+source benches/lib/ngspice_run.sh
 
 # write a copy of a deck on this run's header and cells, with the trim code where one is given
 compose() {
@@ -20,22 +20,9 @@ compose() {
 
 # run a deck in the run folder and stop at any ngspice error
 simulate() {
-  local start=$SECONDS notes
   echo "transfer: simulating $1.sp at $SIGNOFF_CORNER${SIGNOFF_SEED:+, sample $SIGNOFF_SEED}"
-  if ! (cd "$SIGNOFF_DIR" && ngspice -b "$1.sp" > "$1.log" 2>&1); then
-    echo "transfer: ngspice stopped on $1.sp, see $SIGNOFF_DIR/$1.log"
-    exit 1
-  fi
-  if grep -P -m 3 "$errors" "$SIGNOFF_DIR/$1.log"; then
-    echo "transfer: ngspice reported errors in $SIGNOFF_DIR/$1.log"
-    exit 1
-  fi
-  if grep -q 'Transient op finished' "$SIGNOFF_DIR/$1.log"; then
-    echo "transfer: an operating point of $1.sp converged only as a transient"
-  fi
-  notes=$(grep -c 'Starting dynamic gmin' "$SIGNOFF_DIR/$1.log" || true)
-  echo "transfer: $1.sp took $((SECONDS - start)) s with $notes gmin-stepping notes"
-  echo "${1}_gmin_notes = $notes"
+  run_ngspice transfer "$1.sp" "$SIGNOFF_DIR/$1.log"
+  echo "${1}_gmin_notes = $(grep -c 'Starting dynamic gmin' "$SIGNOFF_DIR/$1.log" || true)"
 }
 
 # sweep the front end, then bisect the latches of the same sample, then decode
