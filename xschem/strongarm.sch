@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l4 lab=xn}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l7 lab=vss}
-T {0.8 um2, 5 mV pair offset, under 1 mV behind a preamp gain of 6} 290 140 0 0 0.2 0.2 {layer=8}
+T {0.8 um2, about 5 mV for the pair alone; the whole latch measures about 8 mV sigma, 1.3 mV behind the preamp gain of 6} 290 140 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=M2 L=0.2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l8 lab=xp}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l9 lab=inn}

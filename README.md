@@ -36,7 +36,7 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `signoff run signoff/safefold.toml` of commit `f2f0c51`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot. The run ended in SIGNOFF OPEN, with both planted faults caught.
+The figures below come from one `signoff run signoff/safefold.toml` of commit `5d3a331`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot. The run ended in SIGNOFF OPEN, with both planted faults caught.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -85,23 +85,23 @@ The project's own rows cover findings of the design review (see `doc/design_revi
 
 The plot shows the 16 fine latch inputs of the transfer runs of that sign-off (`tools/plot_latch_inputs.py` on its `build/signoff/safefold/spec`). The folds reach about 380 mV at slow_cold, 220 mV at tt and 110 mV at fast_hot, against 150, 75 and 22 mV in the first cut.
 
-Seconds of each bench in that run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (662 s on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include their trim procedure. The total is about 4,500 CPU seconds, and the two planted faults took 17 s more.
+Seconds of each bench in that run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (620 s on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include their trim procedure. The total is about 4,300 CPU seconds, and the two planted faults took 17 s more.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| beat | 3 | 1497 |
-| convert | 3 | 1319 |
-| untrimmed | 40 | 613 |
-| power | 1 | 364 |
-| comparator_tb | 3 | 317 |
-| comparator_coarse_tb | 3 | 189 |
-| trim | 9 | 109 |
-| transfer | 3 | 66 |
+| beat | 3 | 1459 |
+| convert | 3 | 1262 |
+| untrimmed | 40 | 471 |
+| power | 1 | 371 |
+| comparator_tb | 3 | 295 |
+| comparator_coarse_tb | 3 | 215 |
+| trim | 9 | 124 |
+| transfer | 3 | 54 |
 | folder_pole | 3 | 30 |
-| fine_core_slew | 1 | 17 |
-| headroom | 3 | 13 |
-| fine_core_dc | 3 | 6 |
-| trim_supply | 3 | 2 |
+| fine_core_slew | 1 | 22 |
+| headroom | 3 | 14 |
+| fine_core_dc | 3 | 7 |
+| trim_supply | 3 | 3 |
 | encoder_bench | 1 | under 1, with its build already made by the tests |
 
 ## Status
