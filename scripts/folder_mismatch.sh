@@ -9,4 +9,5 @@ mkdir -p build/folder_mismatch
 signoff sim signoff/safefold.toml fine_core_dc --corner slow_cold --samples 40 >build/folder_mismatch/sim.log 2>&1 || true
 grep -q "slow_cold mismatch:" build/folder_mismatch/sim.log \
   || { tail -5 build/folder_mismatch/sim.log; echo "folder mismatch: the runs failed"; exit 1; }
-python3 tools/crossing_sigma.py build/signoff/safefold.sim.fine_core_dc/spec/fine_core_dc doc/folder_mismatch.md
+python3 tools/crossing_sigma.py build/signoff/safefold.sim.fine_core_dc/spec/fine_core_dc doc/folder_mismatch.md \
+  "$(git rev-parse --short HEAD)"

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-runs, target = sys.argv[1], sys.argv[2]
+runs, target, commit = sys.argv[1], sys.argv[2], sys.argv[3]
 line = re.compile(r"^crossing at p (-?[0-9.e+-]+): (-?[0-9.e+-]+) LSB from the line")
 
 # Read every sample's crossings against its own line
@@ -42,7 +42,8 @@ with open(target, "w") as out:
     out.write("# Fine core crossings over mismatch\n\n")
     out.write("This file is written by `make folder-mismatch` (scripts/folder_mismatch.sh and\n")
     out.write("tools/crossing_sigma.py) from one `signoff sim signoff/safefold.toml fine_core_dc --corner slow_cold\n")
-    out.write(f"--samples 40` run on the schematic, with ideal ladder taps. {len(samples)} samples were read.\n")
+    out.write(f"--samples 40` run of commit {commit} on the schematic, with ideal ladder taps. {len(samples)} samples\n")
+    out.write("were read.\n")
     out.write("Each crossing is taken against its own sample's line, so gain and offset are removed.\n\n")
     worst = max(crossing.values())
     worst_step = max(steps.values())
