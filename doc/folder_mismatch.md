@@ -2,8 +2,11 @@
 
 This file is written by `make folder-mismatch` (scripts/folder_mismatch.sh and
 tools/crossing_sigma.py) from one `signoff sim signoff/safefold.toml fine_core_dc --corner slow_cold
---samples 40` run on the schematic, with ideal ladder taps. 40 samples were read.
-Each crossing is taken against its own sample's line, so gain and offset are removed.
+--samples 40` run of commit e2c7127 on the schematic, with ideal ladder taps. 40 samples
+were read.
+Each crossing is taken against its own sample's line through p = 16 to 48, so gain and offset are
+removed. The line is extrapolated towards the ends, so the crossing sigma grows there; the sigma
+of one code step is the figure that DNL follows.
 
 | Figure | Value | Plan's budget |
 |---|---|---|
