@@ -42,7 +42,7 @@ module transfer;
 
     // read the sweep: input, then 16 fine and 3 coarse latch inputs
     if (!read_sweeps(path, sweep)) $fatal(1);
-    $display("transfer: %0d sweep.count from %.4f V to %.4f V", sweep.count, sweep.input_volts[0],
+    $display("transfer: %0d points from %.4f V to %.4f V", sweep.count, sweep.input_volts[0],
              sweep.input_volts[sweep.count - 1]);
 
     // read the latch offsets: a header, then one row of index and volts per latch
@@ -140,7 +140,7 @@ module transfer;
       level[i] = unf ? -1 : (ovf ? 64 : int'(code));
     end
     if (sweep.count < 100 || level[0] != -1 || level[sweep.count - 1] != 64) begin
-      $display("transfer: the sweep must run from underflow to overflow with 100 sweep.count or more");
+      $display("transfer: the sweep must run from underflow to overflow with 100 points or more");
       $fatal(1);
     end
 
