@@ -41,14 +41,14 @@ $(BUILD)/meas/beat_error/beat_error: meas/record_pkg.sv meas/beat_error.sv
 	verilator $(MEASURE_FLAGS) --top-module beat_error -Mdir $(@D) $^ -o beat_error >/dev/null
 
 # the transfer decodes through the encoder RTL itself
-$(BUILD)/meas/transfer/transfer: meas/sweep_pkg.sv meas/transfer.sv rtl/encoder.sv
+$(BUILD)/meas/transfer/transfer: meas/sweep_pkg.sv meas/sweep_decoder.sv meas/transfer.sv rtl/encoder.sv
 	@mkdir -p $(@D)
 	verilator $(MEASURE_FLAGS) --timing --top-module transfer -Mdir $(@D) $^ -o transfer >/dev/null
 
 # the trim procedure shares the sweep reader and decodes through the encoder RTL
 measures: $(BUILD)/meas/trim_procedure/trim_procedure
 
-$(BUILD)/meas/trim_procedure/trim_procedure: meas/sweep_pkg.sv meas/trim_procedure.sv rtl/encoder.sv
+$(BUILD)/meas/trim_procedure/trim_procedure: meas/sweep_pkg.sv meas/sweep_decoder.sv meas/trim_procedure.sv rtl/encoder.sv
 	@mkdir -p $(@D)
 	verilator $(MEASURE_FLAGS) --timing --top-module trim_procedure -Mdir $(@D) $^ -o trim_procedure >/dev/null
 

@@ -20,20 +20,9 @@ module transfer;
   int reversals, missing, worst_dnl_code, worst_inl_code;
   real plain_dnl, plain_inl, offset_max, offset_mean, offset_sigma, moved, moved_max, moved_sum;
 
-  logic clk, rst_n;
-  logic [15:0] fine;
-  logic [2:0] coarse;
-  logic [5:0] code;
-  logic ovf, unf;
-
-  encoder decoder (.clk(clk), .rst_n(rst_n), .fine(fine), .coarse(coarse), .code(code),
-                   .ovf(ovf), .unf(unf));
+  sweep_decoder decoder ();
 
   initial begin
-    clk = 0;
-    rst_n = 0;
-    fine = '0;
-    coarse = '0;
     if (!$value$plusargs("data=%s", path)) begin
       $display("transfer: needs +data");
       $fatal(1);
@@ -128,17 +117,7 @@ module transfer;
   // Decode every row with the latch inputs less shift, then find edges, DNL and INL
   task automatic measure();
     // decide each latch and decode through the encoder
-    rst_n = 0;
-    for (int i = 0; i < sweep.count; i++) begin
-      for (int m = 0; m < 16; m++) fine[m] = sweep.latch_input[i][m] - shift[m] > 0.0;
-      for (int m = 0; m < 3; m++) coarse[m] = sweep.latch_input[i][16 + m] - shift[16 + m] > 0.0;
-      #1 rst_n = 1;
-      repeat (2) begin
-        #1 clk = 1;
-        #1 clk = 0;
-      end
-      level[i] = unf ? -1 : (ovf ? 64 : int'(code));
-    end
+    decoder.decode(sweep, shift, level);
     if (sweep.count < 100 || level[0] != -1 || level[sweep.count - 1] != 64) begin
       $display("transfer: the sweep must run from underflow to overflow with 100 points or more");
       $fatal(1);

@@ -21,21 +21,10 @@ module trim_procedure;
   real target, error, best_error, mid;
   bit measured;
 
-  logic clk, rst_n;
-  logic [15:0] fine;
-  logic [2:0] coarse;
-  logic [5:0] code;
-  logic ovf, unf;
-
-  encoder decoder (.clk(clk), .rst_n(rst_n), .fine(fine), .coarse(coarse), .code(code),
-                   .ovf(ovf), .unf(unf));
+  sweep_decoder decoder ();
 
   initial begin
-    clk = 0;
-    rst_n = 0;
     foreach (no_shift[m]) no_shift[m] = 0.0;
-    fine = '0;
-    coarse = '0;
     target = 1.0;
     if ($value$plusargs("target=%f", target) && !(target > 0.0)) begin
       $display("trim: target %g V is not a full scale", target);
@@ -110,24 +99,11 @@ module trim_procedure;
   endfunction
 
   // Full scale of one ramp: the first and last code edges, 62 LSB apart
-  task automatic decode_rows();
-    for (int i = 0; i < ramp.count; i++) begin
-      for (int m = 0; m < FineLatches; m++) fine[m] = ramp.latch_input[i][m] > 0.0;
-      for (int m = 0; m < 3; m++) coarse[m] = ramp.latch_input[i][FineLatches + m] > 0.0;
-      #1 rst_n = 1;
-      repeat (2) begin
-        #1 clk = 1;
-        #1 clk = 0;
-      end
-      level[i] = unf ? -1 : (ovf ? 64 : int'(code));
-    end
-  endtask
-
   task automatic measure_ramp(input string files, input int code_value, output real result);
     real first_edge, last_edge;
     int first_row, last_row;
     if (!read_sweeps(files, ramp)) $fatal(1);
-    decode_rows();
+    decoder.decode(ramp, no_shift, level);
 
     // the ramp must start below the first edge and end above the last one
     if (level[0] >= 1) begin
@@ -164,7 +140,7 @@ module trim_procedure;
   task automatic mid_edge_of(input string files, output real result);
     int row;
     if (!read_sweeps(files, ramp)) $fatal(1);
-    decode_rows();
+    decoder.decode(ramp, no_shift, level);
     if (level[0] >= 32 || level[ramp.count - 1] < 32) begin
       $display("trim: window from code %0d to code %0d misses the mid-scale edge", level[0],
                level[ramp.count - 1]);
