@@ -36,7 +36,7 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `signoff run signoff/safefold.toml` of commit `5d3a331`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot. The run ended in SIGNOFF OPEN, with both planted faults caught.
+The figures below come from one `signoff run signoff/safefold.toml` of commit `5d3a331`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot. The run ended in SIGNOFF OPEN, with both planted faults caught. A later clean-clone run of `b4f30ad`, after the measurements were made to share one sweep reader and decoder, gave the same figures.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
