@@ -47,23 +47,8 @@ xcore vddc 0 vbn vinp vinn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
 .control
 set num_threads=1
 
-* keep the taps, and Vds and Vdsat of every tail, common-gate device and source
+* keep the taps and the core current
 save v(pos) i(vcore) v(s0p) v(s0n) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(s4p) v(s4n) v(s5p) v(s5n) v(s6p) v(s6n) v(s7p) v(s7n) v(s8p) v(s8n) v(s9p) v(s9n) v(s10p) v(s10n) v(s11p) v(s11n) v(s12p) v(s12n) v(s13p) v(s13n) v(s14p) v(s14n) v(s15p) v(s15n)
-let kmax = 7
-foreach f xfa xfb xfc xfd
-  foreach k 0 1 2 3 4 5 6 7
-    foreach side p n
-      if $k le kmax
-        save @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vds] @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
-      end
-    end
-  end
-  let kmax = 6
-  foreach side p n
-    save @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vds] @m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vdsat]
-  end
-end
 
 * ramp p by half an LSB every 20 ns and interpolate the crossings
 * A DC sweep would solve each point from scratch in signoff's HSPICE mode; the ramp is
@@ -225,45 +210,5 @@ let peak = 1000 * fold[$&mid + 16]
 echo "core_current_ma = $&core_ma"
 echo "output_cm_v = $&out_cm"
 echo "fold_peak_mv = $&peak"
-
-* least Vds - Vdsat with the input at 110% of full scale, p = -3.2 to 67.2
-let tail_margin = 10
-let cg_margin = 10
-let source_margin = 10
-let kmax = 7
-foreach f xfa xfb xfc xfd
-  foreach k 0 1 2 3 4 5 6 7
-    foreach side p n
-      if $k le kmax
-        let margin = @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.{$f}.xmt{$k}{$side}.msky130_fd_pr__nfet_01v8[vdsat]
-        let worst = vecmin(margin[34,174])
-        if worst lt tail_margin
-          let tail_margin = worst
-          set tail_worst = "$f tail $k$side"
-        end
-      end
-    end
-  end
-  let kmax = 6
-  foreach side p n
-    let margin = @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.{$f}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let worst = vecmin(margin[34,174])
-    if worst lt cg_margin
-      let cg_margin = worst
-    end
-    let margin = abs(@m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.{$f}.xms{$side}.msky130_fd_pr__pfet_01v8[vdsat])
-    let worst = vecmin(margin[34,174])
-    if worst lt source_margin
-      let source_margin = worst
-    end
-  end
-end
-echo "lowest tail margin in $tail_worst"
-let tail_margin_mv = 1000 * tail_margin
-let cg_margin_mv = 1000 * cg_margin
-let source_margin_mv = 1000 * source_margin
-echo "tail_margin_min_mv = $&tail_margin_mv"
-echo "cg_margin_min_mv = $&cg_margin_mv"
-echo "source_margin_min_mv = $&source_margin_mv"
 .endc
 .end

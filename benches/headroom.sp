@@ -2,15 +2,109 @@ Headroom of folder tails and midpoint follower over a 110% input
 .param code=8
 .include $ROOT/benches/lib/macro_dc.sp
 .param ramp_from=-0.55 ramp_to=0.55 ramp_time=4u
+
+* one-finger replicas of the fine core's tails, common-gate devices and DC sources
+* The extracted fine core renumbers its devices, so Vdsat is read from a replica held
+* at the same terminal voltages; the senses load nothing.
+.subckt tail_replica drain gate
+ed d 0 drain 0 1
+eg g 0 gate 0 1
+xm d g 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+.subckt cascode_replica drain gate source
+ed d 0 drain 0 1
+eg g 0 gate 0 1
+es s 0 source 0 1
+xm d g s 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends
+.subckt source_replica drain gate supply
+ed d 0 drain 0 1
+eg g 0 gate 0 1
+es s 0 supply 0 1
+xm d g s s sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
+xrt_fa_0p xdut.xcore.xfa.tp0 xdut.vbn tail_replica
+xrt_fa_0n xdut.xcore.xfa.tn0 xdut.vbn tail_replica
+xrt_fa_1p xdut.xcore.xfa.tp1 xdut.vbn tail_replica
+xrt_fa_1n xdut.xcore.xfa.tn1 xdut.vbn tail_replica
+xrt_fa_2p xdut.xcore.xfa.tp2 xdut.vbn tail_replica
+xrt_fa_2n xdut.xcore.xfa.tn2 xdut.vbn tail_replica
+xrt_fa_3p xdut.xcore.xfa.tp3 xdut.vbn tail_replica
+xrt_fa_3n xdut.xcore.xfa.tn3 xdut.vbn tail_replica
+xrt_fa_4p xdut.xcore.xfa.tp4 xdut.vbn tail_replica
+xrt_fa_4n xdut.xcore.xfa.tn4 xdut.vbn tail_replica
+xrt_fa_5p xdut.xcore.xfa.tp5 xdut.vbn tail_replica
+xrt_fa_5n xdut.xcore.xfa.tn5 xdut.vbn tail_replica
+xrt_fa_6p xdut.xcore.xfa.tp6 xdut.vbn tail_replica
+xrt_fa_6n xdut.xcore.xfa.tn6 xdut.vbn tail_replica
+xrt_fb_0p xdut.xcore.xfb.tp0 xdut.vbn tail_replica
+xrt_fb_0n xdut.xcore.xfb.tn0 xdut.vbn tail_replica
+xrt_fb_1p xdut.xcore.xfb.tp1 xdut.vbn tail_replica
+xrt_fb_1n xdut.xcore.xfb.tn1 xdut.vbn tail_replica
+xrt_fb_2p xdut.xcore.xfb.tp2 xdut.vbn tail_replica
+xrt_fb_2n xdut.xcore.xfb.tn2 xdut.vbn tail_replica
+xrt_fb_3p xdut.xcore.xfb.tp3 xdut.vbn tail_replica
+xrt_fb_3n xdut.xcore.xfb.tn3 xdut.vbn tail_replica
+xrt_fb_4p xdut.xcore.xfb.tp4 xdut.vbn tail_replica
+xrt_fb_4n xdut.xcore.xfb.tn4 xdut.vbn tail_replica
+xrt_fb_5p xdut.xcore.xfb.tp5 xdut.vbn tail_replica
+xrt_fb_5n xdut.xcore.xfb.tn5 xdut.vbn tail_replica
+xrt_fb_6p xdut.xcore.xfb.tp6 xdut.vbn tail_replica
+xrt_fb_6n xdut.xcore.xfb.tn6 xdut.vbn tail_replica
+xrt_fc_0p xdut.xcore.xfc.tp0 xdut.vbn tail_replica
+xrt_fc_0n xdut.xcore.xfc.tn0 xdut.vbn tail_replica
+xrt_fc_1p xdut.xcore.xfc.tp1 xdut.vbn tail_replica
+xrt_fc_1n xdut.xcore.xfc.tn1 xdut.vbn tail_replica
+xrt_fc_2p xdut.xcore.xfc.tp2 xdut.vbn tail_replica
+xrt_fc_2n xdut.xcore.xfc.tn2 xdut.vbn tail_replica
+xrt_fc_3p xdut.xcore.xfc.tp3 xdut.vbn tail_replica
+xrt_fc_3n xdut.xcore.xfc.tn3 xdut.vbn tail_replica
+xrt_fc_4p xdut.xcore.xfc.tp4 xdut.vbn tail_replica
+xrt_fc_4n xdut.xcore.xfc.tn4 xdut.vbn tail_replica
+xrt_fc_5p xdut.xcore.xfc.tp5 xdut.vbn tail_replica
+xrt_fc_5n xdut.xcore.xfc.tn5 xdut.vbn tail_replica
+xrt_fc_6p xdut.xcore.xfc.tp6 xdut.vbn tail_replica
+xrt_fc_6n xdut.xcore.xfc.tn6 xdut.vbn tail_replica
+xrt_fd_0p xdut.xcore.xfd.tp0 xdut.vbn tail_replica
+xrt_fd_0n xdut.xcore.xfd.tn0 xdut.vbn tail_replica
+xrt_fd_1p xdut.xcore.xfd.tp1 xdut.vbn tail_replica
+xrt_fd_1n xdut.xcore.xfd.tn1 xdut.vbn tail_replica
+xrt_fd_2p xdut.xcore.xfd.tp2 xdut.vbn tail_replica
+xrt_fd_2n xdut.xcore.xfd.tn2 xdut.vbn tail_replica
+xrt_fd_3p xdut.xcore.xfd.tp3 xdut.vbn tail_replica
+xrt_fd_3n xdut.xcore.xfd.tn3 xdut.vbn tail_replica
+xrt_fd_4p xdut.xcore.xfd.tp4 xdut.vbn tail_replica
+xrt_fd_4n xdut.xcore.xfd.tn4 xdut.vbn tail_replica
+xrt_fd_5p xdut.xcore.xfd.tp5 xdut.vbn tail_replica
+xrt_fd_5n xdut.xcore.xfd.tn5 xdut.vbn tail_replica
+xrt_fd_6p xdut.xcore.xfd.tp6 xdut.vbn tail_replica
+xrt_fd_6n xdut.xcore.xfd.tn6 xdut.vbn tail_replica
+xrc_fa_p xdut.xcore.fap xdut.xcore.xfa.vcg xdut.xcore.xfa.xp cascode_replica
+xrs_fa_p xdut.xcore.xfa.xp xdut.xcore.xfa.vbp vdd source_replica
+xrc_fa_n xdut.xcore.fan xdut.xcore.xfa.vcg xdut.xcore.xfa.xn cascode_replica
+xrs_fa_n xdut.xcore.xfa.xn xdut.xcore.xfa.vbp vdd source_replica
+xrc_fb_p xdut.xcore.fbp xdut.xcore.xfb.vcg xdut.xcore.xfb.xp cascode_replica
+xrs_fb_p xdut.xcore.xfb.xp xdut.xcore.xfb.vbp vdd source_replica
+xrc_fb_n xdut.xcore.fbn xdut.xcore.xfb.vcg xdut.xcore.xfb.xn cascode_replica
+xrs_fb_n xdut.xcore.xfb.xn xdut.xcore.xfb.vbp vdd source_replica
+xrc_fc_p xdut.xcore.fcp xdut.xcore.xfc.vcg xdut.xcore.xfc.xp cascode_replica
+xrs_fc_p xdut.xcore.xfc.xp xdut.xcore.xfc.vbp vdd source_replica
+xrc_fc_n xdut.xcore.fcn xdut.xcore.xfc.vcg xdut.xcore.xfc.xn cascode_replica
+xrs_fc_n xdut.xcore.xfc.xn xdut.xcore.xfc.vbp vdd source_replica
+xrc_fd_p xdut.xcore.fdp xdut.xcore.xfd.vcg xdut.xcore.xfd.xp cascode_replica
+xrs_fd_p xdut.xcore.xfd.xp xdut.xcore.xfd.vbp vdd source_replica
+xrc_fd_n xdut.xcore.fdn xdut.xcore.xfd.vcg xdut.xcore.xfd.xn cascode_replica
+xrs_fd_n xdut.xcore.xfd.xn xdut.xcore.xfd.vbp vdd source_replica
 .control
 set num_threads=1
 
-* save Vds and Vdsat of every folder tail, common-gate device, DC source,
-* trim source and sink, and follower device
+* save Vds and Vdsat of every folder tail, common-gate device and DC source
+* (their replicas), trim source and sink, and follower device
 foreach folder fa fb fc fd
   foreach tail 0p 0n 1p 1n 2p 2n 3p 3n 4p 4n 5p 5n 6p 6n
-    save @m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vds]
-    save @m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vdsat]
+    save @m.xrt_{$folder}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vds]
+    save @m.xrt_{$folder}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vdsat]
   end
 end
 save @m.xdut.xfollow.xmf.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfollow.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -20,8 +114,8 @@ save @m.xdut.xfollow.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfollow.xmp3.msk
 save @m.xdut.xfollow.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfollow.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 foreach folder fa fb fc fd
   foreach side p n
-    save @m.xdut.xcore.x{$folder}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.x{$folder}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xdut.xcore.x{$folder}.xms{$side}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.x{$folder}.xms{$side}.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xrc_{$folder}_{$side}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrc_{$folder}_{$side}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vds] @m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vdsat]
   end
 end
 save @m.xdut.xtrim.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xtrim.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
@@ -46,7 +140,7 @@ foreach trim 8 15
   tran 20n 4u 0 20n
   foreach folder fa fb fc fd
     foreach tail 0p 0n 1p 1n 2p 2n 3p 3n 4p 4n 5p 5n 6p 6n
-      let margin = vecmin(@m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.x{$folder}.xmt{$tail}.msky130_fd_pr__nfet_01v8[vdsat])
+      let margin = vecmin(@m.xrt_{$folder}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xrt_{$folder}_{$tail}.xm.msky130_fd_pr__nfet_01v8[vdsat])
       if margin lt tail_worst
         let tail_worst = margin
       end
@@ -54,11 +148,11 @@ foreach trim 8 15
   end
   foreach folder fa fb fc fd
     foreach side p n
-      let margin = vecmin(@m.xdut.xcore.x{$folder}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.x{$folder}.xmc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      let margin = vecmin(@m.xrc_{$folder}_{$side}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrc_{$folder}_{$side}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat])
       if margin lt cascode_worst
         let cascode_worst = margin
       end
-      let margin = vecmin(abs(@m.xdut.xcore.x{$folder}.xms{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.x{$folder}.xms{$side}.msky130_fd_pr__pfet_01v8[vdsat]))
+      let margin = vecmin(abs(@m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vdsat]))
       if margin lt source_worst
         let source_worst = margin
       end

@@ -352,11 +352,11 @@ C {devices/lab_pin.sym} 3180 960 0 0 {name=l215 lab=vbn}
 C {devices/lab_pin.sym} 3220 990 0 1 {name=l216 lab=vss}
 C {devices/lab_pin.sym} 3220 960 0 1 {name=l217 lab=vss}
 T {20 uA} 3290 940 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 3200 1120 0 0 {name=RM W=1 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3200 1120 0 0 {name=RM W=1.41 L=12.69 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 1090 0 0 {name=l218 lab=vx}
 C {devices/lab_pin.sym} 3200 1150 0 0 {name=l219 lab=vf}
 C {devices/lab_pin.sym} 3180 1120 0 0 {name=l220 lab=vss}
-T {adds to the drain margin of the outer quad devices} 3290 1100 0 0 0.2 0.2 {layer=8}
+T {adds to the drain margin of the outer quad devices, 1.41 um is a drawn width of the kit} 3290 1100 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 0 0 0 {name=MCR L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 -30 0 1 {name=l221 lab=vcg}
 C {devices/lab_pin.sym} 3680 0 0 0 {name=l222 lab=vcg}

@@ -378,11 +378,11 @@ C {devices/lab_pin.sym} 3680 320 0 0 {name=l231 lab=vbn}
 C {devices/lab_pin.sym} 3720 350 0 1 {name=l232 lab=vss}
 C {devices/lab_pin.sym} 3720 320 0 1 {name=l233 lab=vss}
 T {20 uA} 3790 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 3700 480 0 0 {name=RM W=1 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3700 480 0 0 {name=RM W=1.41 L=12.69 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3700 450 0 0 {name=l234 lab=vx}
 C {devices/lab_pin.sym} 3700 510 0 0 {name=l235 lab=vf}
 C {devices/lab_pin.sym} 3680 480 0 0 {name=l236 lab=vss}
-T {adds to the drain margin of the outer quad devices} 3790 460 0 0 0.2 0.2 {layer=8}
+T {adds to the drain margin of the outer quad devices, 1.41 um is a drawn width of the kit} 3790 460 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 640 0 0 {name=MCR L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 610 0 1 {name=l237 lab=vcg}
 C {devices/lab_pin.sym} 3680 640 0 0 {name=l238 lab=vcg}
