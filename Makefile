@@ -58,16 +58,37 @@ test-measures: measures
 	bash tests/meas/transfer.sh
 	bash tests/meas/trim_procedure.sh
 
+# fine core layout, drawn by Magic from one script into build/gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(BUILD)/gds/fine_core.gds $(BUILD)/extracted/fine_core.spice
+
+$(BUILD)/gds/fine_core.gds: layout/fine_core.tcl
+	@mkdir -p $(BUILD)/layout $(BUILD)/gds
+	rm -f $(BUILD)/layout/*.mag $@
+	cd $(BUILD)/layout && $(MAGIC) ../../layout/fine_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# capacitance-only extraction, each device's fingers merged back into one
+$(BUILD)/extracted/fine_core.spice: $(BUILD)/gds/fine_core.gds layout/extract.tcl tools/merge_fingers.py spice/fine_core.spice
+	@mkdir -p $(BUILD)/extracted
+	rm -f $(BUILD)/extracted/fine_core_fingers.spice $@
+	cd $(BUILD)/layout && $(MAGIC) ../../layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/fine_core_fingers.spice spice/fine_core.spice fine_core $@
+
 # everything the benches need, from source
 .PHONY: build test signoff
-build: netlists measures cosim gates
+build: netlists measures cosim gates layout
 
 # short tests of the measurements and the encoder, then the whole sign-off
 test: build
 	bash tests/run_tests.sh
+	signoff run signoff/fine_core.toml
 	signoff run signoff/safefold.toml
 
 signoff: build
+	signoff run signoff/fine_core.toml
 	signoff run signoff/safefold.toml
 
 # build, then convert a 110% test tone at the typical corner

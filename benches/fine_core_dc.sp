@@ -1,11 +1,11 @@
 fine core DC crossings
-.include $ROOT/spice/fine_core.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
 vcore vdd vddc 0
-iref vdd iref 20u
-xbias vdd 0 iref vbn bias_gen
+* the bias diode of bias_gen, in the bench so that it needs no other cell
+iref vdd vbn 20u
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
 * input at position p, common mode 1.0 V, 50 ohm per side, ramped from p = -20 to 84
 vpos pos 0 pwl(0 -20 4.16u 84)

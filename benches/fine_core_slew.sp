@@ -1,5 +1,4 @@
 fine core crossings at full input slope
-.include $ROOT/spice/fine_core.spice
 
 
 * supply and bias

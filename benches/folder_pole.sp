@@ -1,5 +1,4 @@
 fine core gain, time constant and tap skew with the preamp loads
-.include $ROOT/spice/fine_core.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

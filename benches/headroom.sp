@@ -5,7 +5,8 @@ Headroom of folder tails and midpoint follower over a 110% input
 
 * one-finger replicas of the fine core's tails, common-gate devices and DC sources
 * The extracted fine core renumbers its devices, so Vdsat is read from a replica held
-* at the same terminal voltages; the senses load nothing.
+* at the same terminal voltages; the senses load nothing. The nets are those of the
+* extraction (xfa_tp0 for xfa.tp0), so this deck needs the drawn fine core.
 .subckt tail_replica drain gate
 ed d 0 drain 0 1
 eg g 0 gate 0 1
@@ -24,78 +25,78 @@ es s 0 supply 0 1
 xm d g s s sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
-xrt_fa_0p xdut.xcore.xfa.tp0 xdut.vbn tail_replica
-xrt_fa_0n xdut.xcore.xfa.tn0 xdut.vbn tail_replica
-xrt_fa_1p xdut.xcore.xfa.tp1 xdut.vbn tail_replica
-xrt_fa_1n xdut.xcore.xfa.tn1 xdut.vbn tail_replica
-xrt_fa_2p xdut.xcore.xfa.tp2 xdut.vbn tail_replica
-xrt_fa_2n xdut.xcore.xfa.tn2 xdut.vbn tail_replica
-xrt_fa_3p xdut.xcore.xfa.tp3 xdut.vbn tail_replica
-xrt_fa_3n xdut.xcore.xfa.tn3 xdut.vbn tail_replica
-xrt_fa_4p xdut.xcore.xfa.tp4 xdut.vbn tail_replica
-xrt_fa_4n xdut.xcore.xfa.tn4 xdut.vbn tail_replica
-xrt_fa_5p xdut.xcore.xfa.tp5 xdut.vbn tail_replica
-xrt_fa_5n xdut.xcore.xfa.tn5 xdut.vbn tail_replica
-xrt_fa_6p xdut.xcore.xfa.tp6 xdut.vbn tail_replica
-xrt_fa_6n xdut.xcore.xfa.tn6 xdut.vbn tail_replica
-xrt_fb_0p xdut.xcore.xfb.tp0 xdut.vbn tail_replica
-xrt_fb_0n xdut.xcore.xfb.tn0 xdut.vbn tail_replica
-xrt_fb_1p xdut.xcore.xfb.tp1 xdut.vbn tail_replica
-xrt_fb_1n xdut.xcore.xfb.tn1 xdut.vbn tail_replica
-xrt_fb_2p xdut.xcore.xfb.tp2 xdut.vbn tail_replica
-xrt_fb_2n xdut.xcore.xfb.tn2 xdut.vbn tail_replica
-xrt_fb_3p xdut.xcore.xfb.tp3 xdut.vbn tail_replica
-xrt_fb_3n xdut.xcore.xfb.tn3 xdut.vbn tail_replica
-xrt_fb_4p xdut.xcore.xfb.tp4 xdut.vbn tail_replica
-xrt_fb_4n xdut.xcore.xfb.tn4 xdut.vbn tail_replica
-xrt_fb_5p xdut.xcore.xfb.tp5 xdut.vbn tail_replica
-xrt_fb_5n xdut.xcore.xfb.tn5 xdut.vbn tail_replica
-xrt_fb_6p xdut.xcore.xfb.tp6 xdut.vbn tail_replica
-xrt_fb_6n xdut.xcore.xfb.tn6 xdut.vbn tail_replica
-xrt_fc_0p xdut.xcore.xfc.tp0 xdut.vbn tail_replica
-xrt_fc_0n xdut.xcore.xfc.tn0 xdut.vbn tail_replica
-xrt_fc_1p xdut.xcore.xfc.tp1 xdut.vbn tail_replica
-xrt_fc_1n xdut.xcore.xfc.tn1 xdut.vbn tail_replica
-xrt_fc_2p xdut.xcore.xfc.tp2 xdut.vbn tail_replica
-xrt_fc_2n xdut.xcore.xfc.tn2 xdut.vbn tail_replica
-xrt_fc_3p xdut.xcore.xfc.tp3 xdut.vbn tail_replica
-xrt_fc_3n xdut.xcore.xfc.tn3 xdut.vbn tail_replica
-xrt_fc_4p xdut.xcore.xfc.tp4 xdut.vbn tail_replica
-xrt_fc_4n xdut.xcore.xfc.tn4 xdut.vbn tail_replica
-xrt_fc_5p xdut.xcore.xfc.tp5 xdut.vbn tail_replica
-xrt_fc_5n xdut.xcore.xfc.tn5 xdut.vbn tail_replica
-xrt_fc_6p xdut.xcore.xfc.tp6 xdut.vbn tail_replica
-xrt_fc_6n xdut.xcore.xfc.tn6 xdut.vbn tail_replica
-xrt_fd_0p xdut.xcore.xfd.tp0 xdut.vbn tail_replica
-xrt_fd_0n xdut.xcore.xfd.tn0 xdut.vbn tail_replica
-xrt_fd_1p xdut.xcore.xfd.tp1 xdut.vbn tail_replica
-xrt_fd_1n xdut.xcore.xfd.tn1 xdut.vbn tail_replica
-xrt_fd_2p xdut.xcore.xfd.tp2 xdut.vbn tail_replica
-xrt_fd_2n xdut.xcore.xfd.tn2 xdut.vbn tail_replica
-xrt_fd_3p xdut.xcore.xfd.tp3 xdut.vbn tail_replica
-xrt_fd_3n xdut.xcore.xfd.tn3 xdut.vbn tail_replica
-xrt_fd_4p xdut.xcore.xfd.tp4 xdut.vbn tail_replica
-xrt_fd_4n xdut.xcore.xfd.tn4 xdut.vbn tail_replica
-xrt_fd_5p xdut.xcore.xfd.tp5 xdut.vbn tail_replica
-xrt_fd_5n xdut.xcore.xfd.tn5 xdut.vbn tail_replica
-xrt_fd_6p xdut.xcore.xfd.tp6 xdut.vbn tail_replica
-xrt_fd_6n xdut.xcore.xfd.tn6 xdut.vbn tail_replica
-xrc_fa_p xdut.xcore.fap xdut.xcore.xfa.vcg xdut.xcore.xfa.xp cascode_replica
-xrs_fa_p xdut.xcore.xfa.xp xdut.xcore.xfa.vbp vdd source_replica
-xrc_fa_n xdut.xcore.fan xdut.xcore.xfa.vcg xdut.xcore.xfa.xn cascode_replica
-xrs_fa_n xdut.xcore.xfa.xn xdut.xcore.xfa.vbp vdd source_replica
-xrc_fb_p xdut.xcore.fbp xdut.xcore.xfb.vcg xdut.xcore.xfb.xp cascode_replica
-xrs_fb_p xdut.xcore.xfb.xp xdut.xcore.xfb.vbp vdd source_replica
-xrc_fb_n xdut.xcore.fbn xdut.xcore.xfb.vcg xdut.xcore.xfb.xn cascode_replica
-xrs_fb_n xdut.xcore.xfb.xn xdut.xcore.xfb.vbp vdd source_replica
-xrc_fc_p xdut.xcore.fcp xdut.xcore.xfc.vcg xdut.xcore.xfc.xp cascode_replica
-xrs_fc_p xdut.xcore.xfc.xp xdut.xcore.xfc.vbp vdd source_replica
-xrc_fc_n xdut.xcore.fcn xdut.xcore.xfc.vcg xdut.xcore.xfc.xn cascode_replica
-xrs_fc_n xdut.xcore.xfc.xn xdut.xcore.xfc.vbp vdd source_replica
-xrc_fd_p xdut.xcore.fdp xdut.xcore.xfd.vcg xdut.xcore.xfd.xp cascode_replica
-xrs_fd_p xdut.xcore.xfd.xp xdut.xcore.xfd.vbp vdd source_replica
-xrc_fd_n xdut.xcore.fdn xdut.xcore.xfd.vcg xdut.xcore.xfd.xn cascode_replica
-xrs_fd_n xdut.xcore.xfd.xn xdut.xcore.xfd.vbp vdd source_replica
+xrt_fa_0p xdut.xcore.xfa_tp0 xdut.vbn tail_replica
+xrt_fa_0n xdut.xcore.xfa_tn0 xdut.vbn tail_replica
+xrt_fa_1p xdut.xcore.xfa_tp1 xdut.vbn tail_replica
+xrt_fa_1n xdut.xcore.xfa_tn1 xdut.vbn tail_replica
+xrt_fa_2p xdut.xcore.xfa_tp2 xdut.vbn tail_replica
+xrt_fa_2n xdut.xcore.xfa_tn2 xdut.vbn tail_replica
+xrt_fa_3p xdut.xcore.xfa_tp3 xdut.vbn tail_replica
+xrt_fa_3n xdut.xcore.xfa_tn3 xdut.vbn tail_replica
+xrt_fa_4p xdut.xcore.xfa_tp4 xdut.vbn tail_replica
+xrt_fa_4n xdut.xcore.xfa_tn4 xdut.vbn tail_replica
+xrt_fa_5p xdut.xcore.xfa_tp5 xdut.vbn tail_replica
+xrt_fa_5n xdut.xcore.xfa_tn5 xdut.vbn tail_replica
+xrt_fa_6p xdut.xcore.xfa_tp6 xdut.vbn tail_replica
+xrt_fa_6n xdut.xcore.xfa_tn6 xdut.vbn tail_replica
+xrt_fb_0p xdut.xcore.xfb_tp0 xdut.vbn tail_replica
+xrt_fb_0n xdut.xcore.xfb_tn0 xdut.vbn tail_replica
+xrt_fb_1p xdut.xcore.xfb_tp1 xdut.vbn tail_replica
+xrt_fb_1n xdut.xcore.xfb_tn1 xdut.vbn tail_replica
+xrt_fb_2p xdut.xcore.xfb_tp2 xdut.vbn tail_replica
+xrt_fb_2n xdut.xcore.xfb_tn2 xdut.vbn tail_replica
+xrt_fb_3p xdut.xcore.xfb_tp3 xdut.vbn tail_replica
+xrt_fb_3n xdut.xcore.xfb_tn3 xdut.vbn tail_replica
+xrt_fb_4p xdut.xcore.xfb_tp4 xdut.vbn tail_replica
+xrt_fb_4n xdut.xcore.xfb_tn4 xdut.vbn tail_replica
+xrt_fb_5p xdut.xcore.xfb_tp5 xdut.vbn tail_replica
+xrt_fb_5n xdut.xcore.xfb_tn5 xdut.vbn tail_replica
+xrt_fb_6p xdut.xcore.xfb_tp6 xdut.vbn tail_replica
+xrt_fb_6n xdut.xcore.xfb_tn6 xdut.vbn tail_replica
+xrt_fc_0p xdut.xcore.xfc_tp0 xdut.vbn tail_replica
+xrt_fc_0n xdut.xcore.xfc_tn0 xdut.vbn tail_replica
+xrt_fc_1p xdut.xcore.xfc_tp1 xdut.vbn tail_replica
+xrt_fc_1n xdut.xcore.xfc_tn1 xdut.vbn tail_replica
+xrt_fc_2p xdut.xcore.xfc_tp2 xdut.vbn tail_replica
+xrt_fc_2n xdut.xcore.xfc_tn2 xdut.vbn tail_replica
+xrt_fc_3p xdut.xcore.xfc_tp3 xdut.vbn tail_replica
+xrt_fc_3n xdut.xcore.xfc_tn3 xdut.vbn tail_replica
+xrt_fc_4p xdut.xcore.xfc_tp4 xdut.vbn tail_replica
+xrt_fc_4n xdut.xcore.xfc_tn4 xdut.vbn tail_replica
+xrt_fc_5p xdut.xcore.xfc_tp5 xdut.vbn tail_replica
+xrt_fc_5n xdut.xcore.xfc_tn5 xdut.vbn tail_replica
+xrt_fc_6p xdut.xcore.xfc_tp6 xdut.vbn tail_replica
+xrt_fc_6n xdut.xcore.xfc_tn6 xdut.vbn tail_replica
+xrt_fd_0p xdut.xcore.xfd_tp0 xdut.vbn tail_replica
+xrt_fd_0n xdut.xcore.xfd_tn0 xdut.vbn tail_replica
+xrt_fd_1p xdut.xcore.xfd_tp1 xdut.vbn tail_replica
+xrt_fd_1n xdut.xcore.xfd_tn1 xdut.vbn tail_replica
+xrt_fd_2p xdut.xcore.xfd_tp2 xdut.vbn tail_replica
+xrt_fd_2n xdut.xcore.xfd_tn2 xdut.vbn tail_replica
+xrt_fd_3p xdut.xcore.xfd_tp3 xdut.vbn tail_replica
+xrt_fd_3n xdut.xcore.xfd_tn3 xdut.vbn tail_replica
+xrt_fd_4p xdut.xcore.xfd_tp4 xdut.vbn tail_replica
+xrt_fd_4n xdut.xcore.xfd_tn4 xdut.vbn tail_replica
+xrt_fd_5p xdut.xcore.xfd_tp5 xdut.vbn tail_replica
+xrt_fd_5n xdut.xcore.xfd_tn5 xdut.vbn tail_replica
+xrt_fd_6p xdut.xcore.xfd_tp6 xdut.vbn tail_replica
+xrt_fd_6n xdut.xcore.xfd_tn6 xdut.vbn tail_replica
+xrc_fa_p xdut.xcore.fap xdut.xcore.xfa_vcg xdut.xcore.xfa_xp cascode_replica
+xrs_fa_p xdut.xcore.xfa_xp xdut.xcore.xfa_vbp vdd source_replica
+xrc_fa_n xdut.xcore.fan xdut.xcore.xfa_vcg xdut.xcore.xfa_xn cascode_replica
+xrs_fa_n xdut.xcore.xfa_xn xdut.xcore.xfa_vbp vdd source_replica
+xrc_fb_p xdut.xcore.fbp xdut.xcore.xfb_vcg xdut.xcore.xfb_xp cascode_replica
+xrs_fb_p xdut.xcore.xfb_xp xdut.xcore.xfb_vbp vdd source_replica
+xrc_fb_n xdut.xcore.fbn xdut.xcore.xfb_vcg xdut.xcore.xfb_xn cascode_replica
+xrs_fb_n xdut.xcore.xfb_xn xdut.xcore.xfb_vbp vdd source_replica
+xrc_fc_p xdut.xcore.fcp xdut.xcore.xfc_vcg xdut.xcore.xfc_xp cascode_replica
+xrs_fc_p xdut.xcore.xfc_xp xdut.xcore.xfc_vbp vdd source_replica
+xrc_fc_n xdut.xcore.fcn xdut.xcore.xfc_vcg xdut.xcore.xfc_xn cascode_replica
+xrs_fc_n xdut.xcore.xfc_xn xdut.xcore.xfc_vbp vdd source_replica
+xrc_fd_p xdut.xcore.fdp xdut.xcore.xfd_vcg xdut.xcore.xfd_xp cascode_replica
+xrs_fd_p xdut.xcore.xfd_xp xdut.xcore.xfd_vbp vdd source_replica
+xrc_fd_n xdut.xcore.fdn xdut.xcore.xfd_vcg xdut.xcore.xfd_xn cascode_replica
+xrs_fd_n xdut.xcore.xfd_xn xdut.xcore.xfd_vbp vdd source_replica
 .control
 set num_threads=1
 

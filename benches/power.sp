@@ -4,7 +4,6 @@ Power of the analog path and the gate-level encoder
 .param frequency=20.3125e6
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/logic/encoder_gates.spice
-.include $ROOT/spice/fine_core.spice
 .include $ROOT/spice/safefold_front.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/safefold_analog.spice

@@ -23,48 +23,4 @@ xfd vdd vss vbn vinp vinn r3 r7 r11 r15 r19 r23
 xring vss fap fan fbp fbn fcp fcn fdp fdn s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n
 + s8p s8n s9p s9n s10p s10n s11p s11n s12p s12n s13p s13n s14p s14n s15p s15n interp_ladder
 
-* estimated wire load, folder outputs to the ring
-cw_fap fap vss 20f
-cw_fan fan vss 20f
-cw_fbp fbp vss 20f
-cw_fbn fbn vss 20f
-cw_fcp fcp vss 20f
-cw_fcn fcn vss 20f
-cw_fdp fdp vss 20f
-cw_fdn fdn vss 20f
-
-* estimated wire load, series resistors to the preamps
-cw_s0p s0p vss 15f
-cw_s0n s0n vss 15f
-cw_s1p s1p vss 15f
-cw_s1n s1n vss 15f
-cw_s2p s2p vss 15f
-cw_s2n s2n vss 15f
-cw_s3p s3p vss 15f
-cw_s3n s3n vss 15f
-cw_s4p s4p vss 15f
-cw_s4n s4n vss 15f
-cw_s5p s5p vss 15f
-cw_s5n s5n vss 15f
-cw_s6p s6p vss 15f
-cw_s6n s6n vss 15f
-cw_s7p s7p vss 15f
-cw_s7n s7n vss 15f
-cw_s8p s8p vss 15f
-cw_s8n s8n vss 15f
-cw_s9p s9p vss 15f
-cw_s9n s9n vss 15f
-cw_s10p s10p vss 15f
-cw_s10n s10n vss 15f
-cw_s11p s11p vss 15f
-cw_s11n s11n vss 15f
-cw_s12p s12p vss 15f
-cw_s12n s12n vss 15f
-cw_s13p s13p vss 15f
-cw_s13n s13n vss 15f
-cw_s14p s14p vss 15f
-cw_s14n s14n vss 15f
-cw_s15p s15p vss 15f
-cw_s15n s15n vss 15f
-
 .ends fine_core

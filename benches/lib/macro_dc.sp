@@ -1,5 +1,4 @@
 * front end for DC sweeps, pins to latch inputs
-.include $ROOT/spice/fine_core.spice
 .include $ROOT/spice/safefold_front.spice
 
 * supply, reference current and trim pins

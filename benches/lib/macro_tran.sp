@@ -1,5 +1,4 @@
 * whole macro for transients
-.include $ROOT/spice/fine_core.spice
 .include $ROOT/spice/safefold_front.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/safefold_analog.spice

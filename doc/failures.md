@@ -11,6 +11,7 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Tail Vdsat near 0.25 V.** The first bias diode (W = 4 um) ran at 5 uA/um. It is 16 um (eight fingers) now, and every tail is a multiple of its fingers.
 
 - **Full scale followed the supply (FC-5).** At code 8 full scale moved from +1.9% at 1.62 V to +4.3% at 1.98 V, because the drains of the PMOS source and of both mirror banks followed the supply, and the switched-off fingers' drains floated. Each step now steers its current to the output or to vdd, both banks are cascoded, and the PMOS mirror is L = 4 um. The ladder current now moves 0.57 to 0.80% over the supply range against a budget of 0.5% (first attempt). Matching the diode's drain voltage to the copy's with a cascode in the diode branch was tried and dropped, because its operating point needed gmin stepping at almost every point.
+- **Ladder current still 0.78% over supply (FC-5, attempts 2 and 3).** The source side moves about 1.2% from 1.62 to 1.98 V and the sink side about 0.3%, so the PMOS source's drain conductance sets the spread. A longer source (L = 8 um, W = 1920 um) made it worse (1.32% at slow_cold). A wider one (W = 1920 um at L = 4 um, 40% less Vdsat) gave 0.74%, and both cascodes at L = 1 um gave 0.75%, too little for twice the area, so neither was adopted. A PMOS cascode would need about 0.2 V more than the 0.22 V the source has at 1.62 V, code 15, slow_cold. The row stays unmet with its three attempts recorded.
 
 ## Fine core
 
@@ -20,6 +21,15 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Near-sine folds (FC-1).** The first cut's quads ran in moderate inversion and its loads carried all the DC, so the gain at a crossing was 0.22 at slow_cold and 0.086 at fast_hot. The quads are now in weak inversion, the DC is taken by PMOS sources at the common-gate sources, and the loads are 1.73 kohm. The gain is 0.74 at slow_cold but 0.45 at tt and 0.23 at fast_hot, because the lvt model's slope factor is near 1.65, and the time constant is about 500 ps with the 16 preamps on the ring (first attempt).
 - **Tails out of saturation at 1.62 V (N-3).** With the input at 0.725 V the dummy and balance pairs left their tails 18 mV short when cold. The bias density was halved (Vdsat 91 to 72 mV) and the quads widened from 48 to 64 um (about 10 mV less Vgs). The margin is +8.5 mV.
 - **folder_a crossing moved 0.79 LSB at full slope.** Its odd quad count leaves one tail charge uncancelled. A half-size pair that is always on now cancels it.
+
+## Fine core layout
+
+- **Every bench six times slower on the extraction.** Magic extracts each gate finger as a transistor, so the fine core came out with about 6,400 devices where the schematic has 300, and fine_core_dc took 120 s against 10 s. `tools/merge_fingers.py` merges parallel fingers back into one multi-finger device (same finger width, so the same model bin, and the mismatch of the whole gate area) and keeps every extracted capacitance. The merged netlist gave the same crossings as signoff's own extraction to 1e-6 LSB.
+- **A top-cell label named the supply.** Copies of the folders' inner labels (xfa_tp0 and so on) placed as points in the top cell left one of them on the vdd net, and the extracted supply was called xfa_tn0. The top cell now carries no inner labels; the flattened extraction takes the children's own labels (xfa/tp0, written xfa_tp0).
+- **Replicas floating on the extraction.** The headroom replicas sensed xdut.xcore.xfa.tp0, a schematic name that the flat extraction does not have, so every operating point failed. They sense the extraction's names (xdut.xcore.xfa_tp0) now.
+- **DNL row judged on the schematic.** fine_core_dc biased the core through bias_gen, which has no layout, so the row of signoff/fine_core.toml counted as schematic. The bench now holds the bias diode itself.
+- **Time constant up a quarter with the wiring.** The drawn folders are 56 um wide and 360 um tall, and the common-gate sources (xp, xn) carry about 225 fF of wiring each, the folder outputs about 72 fF with the ring's rails. The time constant at tt went from 318 to 397 ps and the beat error to 1.50 LSB against 1.5. The tails are now 88 fingers (22% more current, kept in the common-gate devices), the quads 72 um and the loads 1180 ohm, after the recorded folder attempts; the time constant on the extraction is 341 ps at tt.
+- **Tap skew 23 ps on the extraction.** With every wiring capacitance removed the extracted netlist still gives 10.2 ps (the drawn junction areas) against 6.3 ps on the schematic, and the delay of one tap moves by up to 12 ps between its crossings at p = 16, 32 and 48. The extra capacitance on the common-gate sources, tails and outputs scales that spread. Narrower ring rails (72 to 61 fF on the folder outputs) gave 23.9 ps, and the 22% tail increase 21.2 ps. A folder drawn with its quads side by side, for shorter xp, xn and tail lines, is the fix left to do.
 
 ## Comparators
 
