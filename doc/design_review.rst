@@ -6,7 +6,8 @@ requirements and the plan. Each finding below gives the failing case, its
 severity, the fix that went into the plan, and the test or run that would show
 the fault if it came back. Findings DR-1 to DR-10 come from that review. The
 findings marked N were met while the first cut was built and simulated, and
-they are listed here with the same columns. Figures are from schematic runs.
+they are listed here with the same columns. Figures are from schematic runs,
+except in the last section, which covers the drawn fine core and its extraction.
 
 Review of the plan
 ------------------
@@ -349,3 +350,64 @@ gain at slow_cold, so the 0.35 floor would need about 1.05 when cold. The gain o
 time constant is about 1.45 per ns at slow_cold, set by the transconductance of the
 quads and the 16 preamps' input capacitance, so 0.7 at 220 ps needs about twice the
 tail current or half the preamp capacitance.
+
+The drawn fine core
+-------------------
+
+``layout/fine_core.tcl`` draws the four folders side by side below the
+interpolation ring, with the input and reference buses on met3 under the
+folders, the folder outputs taken up to the ring through a short channel, and
+the supplies on met4 stripes that reach every strap of their net. Each quad is a
+row of common-centroid halves (A B B A and C D D C) with dummies, the tails fold
+into rows of 12 fingers under their quad, and the ring is one array of the 32
+segments with the p and n halves interleaved and a dummy at each end, above a
+row of series resistors on the same pitch. Every tap wire is 19.7 um of met2.
+``make layout`` writes the GDS and a capacitance-only extraction, whose fingers
+``tools/merge_fingers.py`` merges back into multi-finger devices.
+``signoff/fine_core.toml`` judges DRC, LVS and the DNL row on it, and every
+bench of ``signoff/safefold.toml`` that holds the fine core simulates that
+extraction. The findings of the drawn block:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L-1
+     - The wiring added about 225 fF to each common-gate source (xp, xn) of
+       the 360 um tall folders and about 72 fF to each folder output, so the
+       time constant at tt rose from 318 to 397 ps and the beat error to
+       1.50 LSB against 1.5.
+     - serious
+     - Tails of 88 fingers (22% more current, kept in the common-gate
+       devices), quads of 72 um and 1180 ohm loads. The beat error on the
+       extraction is 0.92 LSB at tt and 1.44 at slow_cold.
+     - Rows ``beat_error`` and ``folder_tau`` on the extraction; the power row
+       holds the extra current (17.5 mW against 18).
+   * - L-2
+     - The tap skew is 21 ps at tt on the extraction against 6.3 ps on the
+       schematic. The delay of one tap moves by up to 12 ps between its
+       crossings at p = 16, 32 and 48, and the extra capacitance scales that
+       spread; without any wiring capacitance the extraction gives 10.2 ps.
+     - moderate
+     - Not fixed. Narrower ring rails and stronger tails were tried (see
+       ``doc/failures.md``). Folders with their quads side by side, for short
+       xp, xn and tail lines, are the fix left to do.
+     - Row ``tap_skew``, pending.
+   * - L-3
+     - Magic extracts every gate finger as its own device: 6,400 devices
+       where the schematic has 300, six times the simulation time.
+     - moderate
+     - Parallel fingers merged into multi-finger devices with their summed
+       junction areas; the crossings match signoff's own extraction.
+     - LVS and pex of ``signoff/fine_core.toml`` on the merged netlist.
+   * - L-4
+     - A quad device's drain drawn to the wrong output line.
+     - serious
+     - None needed; kept as a planted fault.
+     - Fault ``quad_drain_wrong_output`` in ``signoff/fine_core.toml``, caught
+       by LVS.

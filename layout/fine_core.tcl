@@ -15,29 +15,31 @@ proc layout_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Folders
-
-proc folder_hwire {layer x1 x2 y width} {
+# Horizontal and vertical wires by their centre line
+proc layout_hwire {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
     layout_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc folder_vwire {layer x y1 y2 width} {
+proc layout_vwire {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
     layout_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
+
+# Via2 with its metal pads
+proc layout_via2 {x y} {
+    layout_rect metal2 [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+    layout_rect metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    layout_rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Folders
 
 # Vias and stacks
 proc folder_via1 {x y} {
     layout_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     layout_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     layout_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc folder_via2 {x y} {
-    layout_rect metal2 [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-    layout_rect metal3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    layout_rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc folder_mcon {x y} {
@@ -56,7 +58,7 @@ proc folder_tap {x y} {
 proc folder_stack {x y} {
     folder_mcon $x $y
     folder_via1 $x $y
-    folder_via2 $x $y
+    layout_via2 $x $y
 }
 
 # Outline half sizes of a generated MOSFET, from drawn cells of this PDK
@@ -142,7 +144,7 @@ proc folder_gate_bar {device side x_tie} {
     set half [dict get $device pad_half]
     set x1 [expr {min([tcl::mathfunc::min {*}$pads] - $half, $x_tie)}]
     set x2 [expr {max([tcl::mathfunc::max {*}$pads] + $half, $x_tie)}]
-    folder_hwire metal1 $x1 $x2 [dict get $device ${side}_y] 0.23
+    layout_hwire metal1 $x1 $x2 [dict get $device ${side}_y] 0.23
 }
 
 # Via1 on the chosen stripes at height y
@@ -186,7 +188,7 @@ proc folder_dummy {name device width cx cy} {
 
 # Extend a met2 strap over [x1, x2] at y
 proc folder_strap {x1 x2 y} {
-    folder_hwire metal2 [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] $y 0.26
+    layout_hwire metal2 [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] $y 0.26
 }
 
 # Row of two split devices, dummy X Y Y X dummy
@@ -242,13 +244,13 @@ proc folder_pair_row {prefix device width length fingers cx cy nets_x nets_y tra
         set upper [expr {[dict get $half top_y] + 0.115}]
         set lower [expr {[dict get $half bottom_y] - 0.115}]
         if {$gate eq "vss"} {
-            folder_vwire metal1 $tie $lower $upper 0.23
+            layout_vwire metal1 $tie $lower $upper 0.23
             set ring [expr {$side eq "left" ? $hx - $half_x : $hx + $half_x}]
-            folder_hwire metal1 $tie $ring $cy 0.3
+            layout_hwire metal1 $tie $ring $cy 0.3
             folder_mcon $ring $cy
         } else {
             set line [dict get $gate_lines $gate]
-            folder_vwire metal1 $tie [expr {$line - 0.16}] $upper 0.23
+            layout_vwire metal1 $tie [expr {$line - 0.16}] $upper 0.23
             folder_via1 $tie $line
             dict lappend ties $gate $tie
         }
@@ -410,10 +412,10 @@ proc folder_slice {index y0 sizes gates drains tails x_side x_left x_right lines
     set low_n [tcl::mathfunc::min {*}[dict get $block_n straps]]
     folder_strap [expr {-$x_side}] [lindex [dict get [dict get $row_p spans] tp] 0] [dict get $tracks tp]
     folder_via1 [expr {-$x_side}] [dict get $tracks tp]
-    folder_vwire metal1 [expr {-$x_side}] [expr {$low_p - 0.16}] [expr {[dict get $tracks tp] + 0.16}] 0.26
+    layout_vwire metal1 [expr {-$x_side}] [expr {$low_p - 0.16}] [expr {[dict get $tracks tp] + 0.16}] 0.26
     folder_strap [lindex [dict get [dict get $row_n spans] tn] 1] $x_side [dict get $tracks tn]
     folder_via1 $x_side [dict get $tracks tn]
-    folder_vwire metal1 $x_side [expr {$low_n - 0.16}] [expr {[dict get $tracks tn] + 0.16}] 0.26
+    layout_vwire metal1 $x_side [expr {$low_n - 0.16}] [expr {[dict get $tracks tn] + 0.16}] 0.26
     folder_label tp$index metal1 [expr {-$x_side}] [dict get $tracks tp]
     folder_label tn$index metal1 $x_side [dict get $tracks tn]
 
@@ -442,7 +444,7 @@ proc folder_slice {index y0 sizes gates drains tails x_side x_left x_right lines
 # Via1 and via2 on a met1 terminal
 proc folder_stack_metal1 {x y} {
     folder_via1 $x $y
-    folder_via2 $x $y
+    layout_via2 $x $y
 }
 
 # Stacked rows of one device with its terminals brought to met1 stubs
@@ -495,7 +497,7 @@ proc folder_block {name device width length fingers rows x_left y0 nets} {
     if {$rows > 1} {
         foreach stub $stubs {
             lassign $stub net x y
-            folder_vwire metal1 $x $y $top_bar 0.23
+            layout_vwire metal1 $x $y $top_bar 0.23
         }
     }
     return [dict create right [expr {$x_left + 2 * $half_x}] top $top \
@@ -517,7 +519,7 @@ proc folder_channel {y_bottom nets stubs reach} {
     foreach stub $stubs {
         lassign $stub net x y_start
         set y_track [dict get $tracks $net]
-        folder_vwire metal1 $x [expr {min($y_start, $y_track) - 0.16}] [expr {$y_track + 0.16}] 0.23
+        layout_vwire metal1 $x [expr {min($y_start, $y_track) - 0.16}] [expr {$y_track + 0.16}] 0.23
         folder_via1 $x $y_track
         dict lappend spans $net $x
     }
@@ -559,12 +561,12 @@ proc folder_series_resistor {name device width length x_left y0 nets} {
     set bottom [dict get $array bottom_y]
 
     # Join the pieces
-    folder_hwire metal1 $one $two $top 0.41
-    folder_hwire metal1 $two $three $bottom 0.41
+    layout_hwire metal1 $one $two $top 0.41
+    layout_hwire metal1 $two $three $bottom 0.41
 
     # First end to a stub on the left, last end straight up
     set x_stub [expr {$x_left - 0.45}]
-    folder_hwire metal1 $x_stub $one $bottom 0.3
+    layout_hwire metal1 $x_stub $one $bottom 0.3
     return [dict create right [expr {$x_left + 2 * $half_x}] top [expr {$y0 + 2 * $half_y}] \
         stubs [list [list $first $x_stub $bottom] [list $last $three $top]]]
 }
@@ -729,7 +731,7 @@ proc folder_draw {cellname kind} {
     foreach net {vf vbc} y_low $y_risers {
         set x [dict get $risers $net]
         folder_via1 $x [dict get $tracks $net]
-        folder_vwire metal1 $x [expr {$y_low - 0.16}] [expr {[dict get $tracks $net] + 0.16}] 0.23
+        layout_vwire metal1 $x [expr {$y_low - 0.16}] [expr {[dict get $tracks $net] + 0.16}] 0.23
     }
     set y_vdd_track [dict get $tracks vdd]
     set y_vbn_low [dict get $tracks vbn]
@@ -756,7 +758,7 @@ proc folder_draw {cellname kind} {
     }
 
     # Bias line up the centre
-    folder_vwire metal1 0.0 [expr {$y_vbn_low - 0.16}] $vbn_top 0.3
+    layout_vwire metal1 0.0 [expr {$y_vbn_low - 0.16}] $vbn_top 0.3
     folder_via1 0.0 $y_vbn_low
 
     # Off devices on xp and xn, folder only
@@ -885,7 +887,7 @@ proc folder_draw {cellname kind} {
     foreach net {xp xn vbp} {
         set x [dict get $x_right $net]
         set low [tcl::mathfunc::min {*}$lines($net)]
-        folder_vwire metal1 $x [expr {$low - 0.16}] [expr {[tcl::mathfunc::max {*}$lines($net)] + 0.16}] 0.23
+        layout_vwire metal1 $x [expr {$low - 0.16}] [expr {[tcl::mathfunc::max {*}$lines($net)] + 0.16}] 0.23
         folder_label $net metal1 $x $low
     }
 
@@ -895,10 +897,10 @@ proc folder_draw {cellname kind} {
         set x [dict get $x_left $net]
         set reach [expr {[tcl::mathfunc::max {*}$lines($net)] + 0.16}]
         if {$net eq "vcg"} {
-            folder_vwire metal1 $x [expr {[tcl::mathfunc::min {*}$lines($net)] - 0.16}] $reach 0.23
+            layout_vwire metal1 $x [expr {[tcl::mathfunc::min {*}$lines($net)] - 0.16}] $reach 0.23
             folder_label $net metal1 $x [tcl::mathfunc::min {*}$lines($net)]
         } else {
-            folder_vwire metal1 $x [expr {$y_edge + 0.3}] $reach 0.23
+            layout_vwire metal1 $x [expr {$y_edge + 0.3}] $reach 0.23
             folder_pin_down $net $x [expr {$y_edge + 0.6}] $y_edge
         }
     }
@@ -907,10 +909,10 @@ proc folder_draw {cellname kind} {
     set x_vdd [dict get $x_right vdd]
     set x_vss [dict get $x_right vss]
     lappend lines(vdd) $y_vdd_bias
-    foreach y $lines(vss) {folder_via2 $x_vss $y}
-    foreach y $lines(vdd) {folder_via2 $x_vdd $y}
-    folder_vwire metal2 $x_vss [tcl::mathfunc::min {*}$lines(vss)] [tcl::mathfunc::max {*}$lines(vss)] 0.41
-    folder_vwire metal2 $x_vdd [expr {min($y_vdd_track, [tcl::mathfunc::min {*}$lines(vdd)])}] \
+    foreach y $lines(vss) {layout_via2 $x_vss $y}
+    foreach y $lines(vdd) {layout_via2 $x_vdd $y}
+    layout_vwire metal2 $x_vss [tcl::mathfunc::min {*}$lines(vss)] [tcl::mathfunc::max {*}$lines(vss)] 0.41
+    layout_vwire metal2 $x_vdd [expr {min($y_vdd_track, [tcl::mathfunc::min {*}$lines(vdd)])}] \
         [tcl::mathfunc::max {*}$lines(vdd)] 0.41
     folder_strap [dict get $x_right vbp] $x_vdd $y_vdd_track
 
@@ -919,7 +921,7 @@ proc folder_draw {cellname kind} {
     lassign [box values] left bottom right top
     set y_top [expr {$top * 0.005 + 0.5}]
     foreach net {outp outn} {
-        folder_vwire metal2 $out_x($net) $out_y($net) $y_top 0.5
+        layout_vwire metal2 $out_x($net) $out_y($net) $y_top 0.5
         folder_label $net metal2 $out_x($net) [expr {$y_top - 0.25}]
     }
 
@@ -929,7 +931,7 @@ proc folder_draw {cellname kind} {
     set left [expr {$left * 0.005}]
     set right [expr {$right * 0.005}]
     foreach net {vss vdd} {
-        foreach y $lines($net) {folder_hwire metal3 $left $right $y 1.0}
+        foreach y $lines($net) {layout_hwire metal3 $left $right $y 1.0}
         folder_label $net metal3 [expr {$left + 0.5}] [lindex $lines($net) 0]
     }
 
@@ -1043,6 +1045,13 @@ proc ring_guard {left bottom right top} {
     layout_rect psubdiffcont [expr {$left + $corner}] [expr {$top - $strip}] [expr {$right - $corner}] $top
     layout_rect psubdiffcont $left [expr {$bottom + $corner}] [expr {$left + $strip}] [expr {$top - $corner}]
     layout_rect psubdiffcont [expr {$right - $strip}] [expr {$bottom + $corner}] $right [expr {$top - $corner}]
+}
+
+# Met2 riser from a segment pad to its node track
+proc ring_riser {x pad level wire} {
+    ring_via1 $x $pad
+    ring_vwire metal2 $x $pad $level $wire
+    ring_via1 $x $level
 }
 
 # Name the ring node at an index along one half
@@ -1203,9 +1212,7 @@ proc ring_draw {cellname} {
         set node_level($net) $level
         set reach($net) {}
         foreach column $top_columns($net) {
-            ring_via1 $centre($column) $ring_top_pad
-            ring_vwire metal2 $centre($column) $ring_top_pad $level $wire
-            ring_via1 $centre($column) $level
+            ring_riser $centre($column) $ring_top_pad $level $wire
             lappend reach($net) $centre($column)
         }
     }
@@ -1214,9 +1221,7 @@ proc ring_draw {cellname} {
         set node_level($net) $level
         set reach($net) {}
         foreach column $bottom_columns($net) {
-            ring_via1 $centre($column) $ring_bottom_pad
-            ring_vwire metal2 $centre($column) $ring_bottom_pad $level $wire
-            ring_via1 $centre($column) $level
+            ring_riser $centre($column) $ring_bottom_pad $level $wire
             lappend reach($net) $centre($column)
         }
     }
@@ -1400,22 +1405,6 @@ proc ring_draw {cellname} {
 
 # Top level
 
-proc core_hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    layout_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc core_vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    layout_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc core_via2 {x y} {
-    layout_rect metal2 [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-    layout_rect metal3 [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-    layout_rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 proc core_via3 {x y} {
     layout_rect metal3 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
     layout_rect metal4 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
@@ -1451,8 +1440,8 @@ proc core_place {cell instance x y} {
 
 # Bring one child pin down to its bus track
 proc core_bus_drop {x pin_bottom track_y} {
-    core_vwire metal2 $x [expr {$track_y - 0.25}] $pin_bottom 0.5
-    core_via2 $x $track_y
+    layout_vwire metal2 $x [expr {$track_y - 0.25}] $pin_bottom 0.5
+    layout_via2 $x $track_y
 }
 
 proc core_draw {cellname} {
@@ -1545,7 +1534,7 @@ proc core_draw {cellname} {
     set index 0
     foreach net $bus_nets {
         set track_y($net) [expr {$track0 + $index * $track_pitch}]
-        core_hwire metal3 0 $total_width $track_y($net) 0.5
+        layout_hwire metal3 0 $total_width $track_y($net) 0.5
         core_label $net metal3 0 [expr {$track_y($net) - 0.25}] 0.5 [expr {$track_y($net) + 0.25}]
         incr index
     }
@@ -1573,11 +1562,11 @@ proc core_draw {cellname} {
             set xd [expr {$ring_x + ($r1 + $r2) / 2.0}]
             set yd [expr {$ring_y + $s1 + 0.3}]
             set yt [expr {$folder_top + 2.0 + $index * 2.0}]
-            core_vwire metal2 $xs $ys [expr {$yt + 0.25}] 0.5
-            core_via2 $xs $yt
-            core_hwire metal3 $xs $xd $yt 0.5
-            core_via2 $xd $yt
-            core_vwire metal2 $xd [expr {$yt - 0.25}] $yd 0.5
+            layout_vwire metal2 $xs $ys [expr {$yt + 0.25}] 0.5
+            layout_via2 $xs $yt
+            layout_hwire metal3 $xs $xd $yt 0.5
+            layout_via2 $xd $yt
+            layout_vwire metal2 $xd [expr {$yt - 0.25}] $yd 0.5
             core_label $net metal3 [expr {min($xs, $xd)}] [expr {$yt - 0.25}] [expr {min($xs, $xd) + 0.5}] [expr {$yt + 0.25}]
             incr index
         }
@@ -1593,8 +1582,8 @@ proc core_draw {cellname} {
 
     # Supply rails at the bottom, two stripes of each supply up every folder with a
     # via at each of its straps, one vss stripe down from the ring
-    core_hwire metal3 0 $total_width $rail_vss $rail
-    core_hwire metal3 0 $total_width $rail_vdd $rail
+    layout_hwire metal3 0 $total_width $rail_vss $rail
+    layout_hwire metal3 0 $total_width $rail_vdd $rail
     core_label vss metal3 0 [expr {$rail_vss - $rail / 2.0}] 2.0 [expr {$rail_vss + $rail / 2.0}]
     core_label vdd metal3 0 [expr {$rail_vdd - $rail / 2.0}] 2.0 [expr {$rail_vdd + $rail / 2.0}]
     foreach instance {xfa xfb xfc xfd} {
@@ -1605,7 +1594,7 @@ proc core_draw {cellname} {
             set xs [expr {$ox + $width * $place}]
             set straps $::folder_straps($cell,$net)
             set top [expr {$oy + [tcl::mathfunc::max {*}$straps]}]
-            core_vwire metal4 $xs [expr {$rail_y - $rail / 2.0}] [expr {$top + 0.5}] $stripe
+            layout_vwire metal4 $xs [expr {$rail_y - $rail / 2.0}] [expr {$top + 0.5}] $stripe
             foreach y [concat [list [expr {$rail_y - $oy}]] $straps] {
                 foreach dx {-0.9 0 0.9} {
                     core_via3 [expr {$xs + $dx}] [expr {$oy + $y}]
@@ -1615,7 +1604,7 @@ proc core_draw {cellname} {
     }
     lassign $pins(ring,vss) x1 y1 x2 y2
     set xs [expr {$ring_x + $width_r / 2.0}]
-    core_vwire metal4 $xs [expr {$rail_vss - $rail / 2.0}] [expr {$ring_y + $y2 + 0.5}] $stripe
+    layout_vwire metal4 $xs [expr {$rail_vss - $rail / 2.0}] [expr {$ring_y + $y2 + 0.5}] $stripe
     foreach dx {-0.9 0 0.9} {
         core_via3 [expr {$xs + $dx}] $rail_vss
         core_via3 [expr {$xs + $dx}] [expr {$ring_y + ($y1 + $y2) / 2.0}]
