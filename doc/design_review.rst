@@ -385,12 +385,13 @@ extraction. The findings of the drawn block:
      - serious
      - Tails of 88 fingers (22% more current, kept in the common-gate
        devices), quads of 72 um and 1180 ohm loads. The beat error on the
-       extraction is 0.92 LSB at tt and 1.44 at slow_cold.
+       extraction is 0.92 LSB at tt and 1.41 at slow_cold (clean-clone run of
+       6ce44cc).
      - Rows ``beat_error`` and ``folder_tau`` on the extraction; the power row
        holds the extra current (17.5 mW against 18).
    * - L-2
-     - The tap skew is 21 ps at tt on the extraction against 6.3 ps on the
-       schematic. The delay of one tap moves by up to 12 ps between its
+     - The tap skew is 20.6 to 23.6 ps over the corners on the extraction
+       against 6.3 to 7.7 ps on the schematic. The delay of one tap moves by up to 12 ps between its
        crossings at p = 16, 32 and 48, and the extra capacitance scales that
        spread; without any wiring capacitance the extraction gives 10.2 ps.
      - moderate

@@ -2,7 +2,7 @@
 
 safefold-adc is a 6-bit, 200 MS/s folding-and-interpolating ADC, built as a hard macro for a SKY130 receiver in a 400 Mb/s PAM4 plastic-optical-fibre link. It sits at the baud-rate front end of the DSP. Four folding amplifiers with dummy end folds, a 32-resistor interpolation ring and 16 fine comparators resolve the folded signals, and three folded coarse comparators set the region and the flags. The 19 StrongARM latches sample the folded signals directly on the rising clock edge, so there is no track-and-hold. A 4-bit binary-weighted trim DAC sets the reference ladder current, and with it full scale, in 3% steps. The SystemVerilog encoder corrects bubbles, counts the cyclic fine code, synchronises it with the coarse region and registers a binary code with overflow and underflow flags.
 
-This is the second cut. The folders were redesigned for sharp folds (weak-inversion quads, common-gate outputs, DC-subtracting current sources and a delay-equalised interpolation ring), every latch decides with its own offset in the DC benches, and the trim code is picked by a SystemVerilog tester sequence at 27 C and 1.8 V before every bench that judges a trimmed part. Every analog block is transistors on the schematic, and the whole macro converts at every corner. The model, the SNDR bench, the encoder flow and the fine core layout are not built yet, and several rows are still unmet (see Status).
+This is the second cut. The folders were redesigned for sharp folds (weak-inversion quads, common-gate outputs, DC-subtracting current sources and a delay-equalised interpolation ring), every latch decides with its own offset in the DC benches, and the trim code is picked by a SystemVerilog tester sequence at 27 C and 1.8 V before every bench that judges a trimmed part. The fine core (the four folders and the interpolation ring) is drawn in Magic, passes DRC and LVS, and every bench that holds it simulates its extraction; the other analog blocks are transistors on the schematic. The whole macro converts at every corner. The real-number model, the SNDR bench and the encoder's OpenROAD flow are not built yet, and several of the project's own rows are still unmet (see Status).
 
 ## Key parameters
 
@@ -36,77 +36,100 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `signoff run signoff/safefold.toml` of commit `5d3a331`, made by `.ci/run` in a clean clone with an empty HOME on 2026-12-20. Every figure is from the schematic, with the kit's junction areas and estimated wire loads. No block is drawn or extracted yet. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot. The run ended in SIGNOFF OPEN, with both planted faults caught. A later clean-clone run of `b4f30ad`, after the measurements were made to share one sweep reader and decoder, gave the same figures.
+The figures below come from one `.ci/run` of commit `6ce44cc` in a clean clone with an empty HOME on 2026-12-20: `signoff run signoff/fine_core.toml` ended in SIGNOFF PASS and `signoff run signoff/safefold.toml` in SIGNOFF OPEN, with all three planted faults caught and the tests 5 passed, 0 failed. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The Source column says what the bench simulates: the extracted fine core alone, the extracted fine core with the other blocks on the schematic (signoff calls these rows "on the schematic", because those blocks are not drawn), or the schematic alone. Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot.
 
-| Row | Limit | Figure | Where | Status |
+The drawn fine core (`signoff/fine_core.toml`):
+
+| Check or row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| converts_typical | 0 gross errors | 0 | tt | met |
-| converts | 0 gross errors | 0 | all | met |
-| dnl | 0.5 LSB | 0.103 | fast_hot | met |
-| inl | 0.75 LSB | 0.304 | slow_cold | met |
-| missing_codes | 0 | 0 | all | met |
-| monotonic | 0 reversals | 0 | all | met |
-| no_missing_code_yield | 0.95 of 40 | 0.975 (39 of 40, latch offsets included) | slow_cold | met |
-| beat_error | 1.5 LSB | 1.236 (1.048 at tt, 0.858 at fast_hot) | slow_cold | met |
-| beat_error_stretch (printed) | 1.0 LSB | 1.236 | slow_cold | stretch, missed |
-| model_agreement | 0.3 LSB | not measured, no model | | open |
-| full_scale | +-2% | -1.377 (0.705 the other way) | slow_cold, 1.62 V | met |
-| full_scale_untrimmed (printed) | | -14.7% to +13.4% | | stretch |
-| full_scale_drift (printed) | | 4.4% to 5.5% | | stretch |
-| trim_offset | 0.25 LSB | 0.0001 | all | met |
-| sndr | 33 dB | not measured, no model | | open |
-| power | 18 mW | 15.46 | tt | met |
-| tail_headroom | 0 mV | 8.5 | slow_cold | met |
-| follower_headroom | 0 mV | 126.7 | slow_cold | met |
-| logic_bench | 0 failures | 0 (2 listed misses) | | met |
-| logic_reset | 0 unknown outputs | 0 | | met |
-| flow_violations, setup_slack, hold_slack | | not measured, no flow | | open |
+| DRC, Magic's full rules and the kit's KLayout deck | 0 | 0 | | met |
+| LVS against `spice/fine_core.spice` | match | 300 devices and 62 ports match | | met |
+| dnl of the fine core's crossings, ideal taps | 0.5 LSB | 0.260 (0.101 at best) | fast_hot | met |
+| area | | 130,950 um2 (233 by 563 um) | | |
+| wiring capacitance | | 12,816 fF | | |
+| fault quad_drain_wrong_output | caught | caught by LVS | | met |
 
-The project's own rows cover findings of the design review (see `doc/design_review.rst`) and the plan's budgets.
+The macro (`signoff/safefold.toml`):
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| end_crossings (p = -8 to 72) | 0.5 LSB | 4.25 (0.64 at slow_cold) | fast_hot | open |
-| fold_polarity | 0 | 0 | all | met |
-| folder_gain | 0.7 | 0.232 (0.736 at slow_cold) | fast_hot | open |
-| folder_gain_hot | 0.35 | 0.232 | fast_hot | open |
-| folder_tau | 220 ps | 330 (299 at slow_cold) | fast_hot | open |
-| tap_skew | 10 ps | 7.7 | slow_cold | met |
-| mid_tracking | 20 mV | 10.7 | slow_cold | met |
-| cascode_headroom | 50 mV | 134.9 | slow_cold | met |
-| source_headroom | 50 mV | 556.2 | slow_cold | met |
-| trim_headroom | 50 mV | 58.0 | slow_cold | met |
-| ladder_supply | 0.5% | 0.78 | slow_cold | open |
-| comparator_decisions | 0 | 0 | all | met |
-| coarse_thresholds | 6 LSB | 1.20 | fast_hot | met |
-| slew_offset | +-0.2 LSB | -0.04 | tt | met |
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| converts_typical | 0 gross errors | 0 | tt | extracted fine core, rest schematic | met |
+| converts | 0 gross errors | 0 | all | extracted fine core, rest schematic | met |
+| dnl | 0.5 LSB | 0.120 | fast_hot | extracted fine core, rest schematic | met |
+| inl | 0.75 LSB | 0.408 | tt | extracted fine core, rest schematic | met |
+| missing_codes | 0 | 0 | all | extracted fine core, rest schematic | met |
+| monotonic | 0 reversals | 0 | all | extracted fine core, rest schematic | met |
+| no_missing_code_yield | 0.95 of 40 | 1.0 (40 of 40, latch offsets included) | slow_cold | extracted fine core, rest schematic | met |
+| beat_error | 1.5 LSB | 1.406 (0.924 at tt, 1.127 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
+| beat_error_stretch (printed) | 1.0 LSB | 1.406 | slow_cold | extracted fine core, rest schematic | stretch, missed |
+| model_agreement | 0.3 LSB | not measured, no model | | | open |
+| full_scale | +-2% | -1.279 (0.733 the other way) | slow_cold, 1.62 V | extracted fine core, rest schematic | met |
+| full_scale_untrimmed (printed) | | -14.5% to +13.4% | | extracted fine core, rest schematic | stretch |
+| full_scale_drift (printed) | | 4.4% to 6.2% | | extracted fine core, rest schematic | stretch |
+| trim_offset | 0.25 LSB | 0.0001 | all | extracted fine core, rest schematic | met |
+| sndr | 33 dB | not measured, no model | | | open |
+| power | 18 mW | 17.53 | tt | extracted fine core, rest schematic, Yosys gates | met |
+| tail_headroom | 0 mV | 6.9 | slow_cold | extracted fine core (replicas), rest schematic | met |
+| follower_headroom | 0 mV | 126.6 | slow_cold | extracted fine core, rest schematic | met |
+| logic_bench | 0 failures | 0 (2 listed misses) | | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL | met |
+| flow_violations, setup_slack, hold_slack | | not measured, no flow | | | open |
+
+The project's own rows cover findings of the design review (see `doc/design_review.rst`) and the plan's budgets. Rows marked out of reach carry three recorded attempts in `doc/attempts/`.
+
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| end_crossings (p = -8 to 72) | 0.5 LSB | 4.41 (0.73 at best) | fast_hot | extracted fine core | open |
+| fold_polarity | 0 | 0 | all | extracted fine core | met |
+| folder_gain | 0.7 | 0.230 (0.724 at slow_cold) | fast_hot | extracted fine core, schematic preamps | open, out of reach |
+| folder_gain_hot | 0.35 | 0.230 | fast_hot | extracted fine core, schematic preamps | open, out of reach |
+| folder_tau | 220 ps | 353 (322 at best) | fast_hot | extracted fine core, schematic preamps | open |
+| tap_skew | 10 ps | 23.6 (20.6 at best) | fast_hot | extracted fine core, schematic preamps | open |
+| mid_tracking | 20 mV | 10.7 | slow_cold | extracted fine core, rest schematic | met |
+| cascode_headroom | 50 mV | 159.8 | slow_cold | extracted fine core (replicas), rest schematic | met |
+| source_headroom | 50 mV | 575.2 | slow_cold | extracted fine core (replicas), rest schematic | met |
+| trim_headroom | 50 mV | 58.1 | slow_cold | extracted fine core, rest schematic | met |
+| ladder_supply | 0.5% | 0.78 | slow_cold | schematic | open, out of reach |
+| comparator_decisions | 0 | 0 | all | schematic | met |
+| coarse_thresholds | 6 LSB | 1.20 | fast_hot | schematic | met |
+| slew_offset | +-0.2 LSB | -0.13 | tt | extracted fine core, schematic bias | met |
+
+The extraction's wiring raised the folder time constant from 318 to 397 ps at tt and the beat error to 1.50 LSB, so the fold tails were made 22% stronger, which brought the time constant to 341 ps at tt and the beat error back within its row (`doc/failures.md`). The tap skew on the extraction is listed as a layout finding (L-2 in `doc/design_review.rst`).
+
+Seconds of each bench in the macro's run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (794 s of spec on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include their trim procedure. The benches add up to about 5,000 CPU seconds; with the layout build (about 90 s), the fine core's DRC, LVS and extraction checks (about 250 s), its DNL row (7 s), the macro's extraction match and the three planted faults (about 550 s), the whole of CI took about 22 minutes on 8 cores and about 6,000 CPU seconds.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| beat | 3 | 1796 |
+| convert | 3 | 1487 |
+| untrimmed | 40 | 520 |
+| power | 1 | 385 |
+| comparator_tb | 3 | 315 |
+| comparator_coarse_tb | 3 | 191 |
+| trim | 9 | 162 |
+| transfer | 3 | 67 |
+| folder_pole | 3 | 31 |
+| fine_core_slew | 1 | 30 |
+| headroom | 3 | 23 |
+| fine_core_dc | 3 | 5 (7 in the fine core's own run) |
+| trim_supply | 3 | 2 |
+| encoder_bench | 1 | under 1, with its build already made by the tests |
 
 ![The 16 fine latch inputs against input position at the three corners](doc/plots/fine_latch_inputs.png)
 
 The plot shows the 16 fine latch inputs of the transfer runs of that sign-off (`tools/plot_latch_inputs.py` on its `build/signoff/safefold/spec`). The folds reach about 380 mV at slow_cold, 220 mV at tt and 110 mV at fast_hot, against 150, 75 and 22 mV in the first cut.
 
-Seconds of each bench in that run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (620 s on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include their trim procedure. The total is about 4,300 CPU seconds, and the two planted faults took 17 s more.
-
-| Bench | Runs | Seconds |
-|---|---|---|
-| beat | 3 | 1459 |
-| convert | 3 | 1262 |
-| untrimmed | 40 | 471 |
-| power | 1 | 371 |
-| comparator_tb | 3 | 295 |
-| comparator_coarse_tb | 3 | 215 |
-| trim | 9 | 124 |
-| transfer | 3 | 54 |
-| folder_pole | 3 | 30 |
-| fine_core_slew | 1 | 22 |
-| headroom | 3 | 14 |
-| fine_core_dc | 3 | 7 |
-| trim_supply | 3 | 3 |
-| encoder_bench | 1 | under 1, with its build already made by the tests |
-
 ## Status
 
-This cut converts at every corner and meets every row of the specification that has a transistor bench: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, full scale with the picked code, trim offset, power, headroom and the logic rows, all on the schematic. Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The open points are the folder's own budget rows (gain at tt and fast_hot, time constant, the end crossings beyond the range at fast_hot), the ladder current's supply sensitivity, the misses at the crossed corners (`doc/crossed_corners.md`, among them the untrimmed yield at ss, -20 C, res low), and the parts not built yet: the fine core layout and its extraction, the real-number model and the SNDR bench, the encoder's OpenROAD flow and the layout and model faults.
+This cut converts at every corner and meets every row of the specification that has a transistor bench, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, full scale with the picked code, trim offset, power, headroom and the logic rows. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The open points are the folder's own budget rows (gain at tt and fast_hot and the fast_hot floor, which three recorded attempts show out of reach with this topology; the time constant; the end crossings beyond the range at fast_hot), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, the ladder current's supply sensitivity (out of reach after three attempts), the misses at the crossed corners (`doc/crossed_corners.md`, run on the schematic before the layout), and the parts not built yet: the real-number model and the SNDR bench, the encoder's OpenROAD flow and the model fault.
+
+## Fine core layout
+
+![The drawn fine core: four folders side by side under the interpolation ring](doc/plots/fine_core_layout.png)
+
+`layout/fine_core.tcl` draws the fine core with the kit's own device generators in one Magic run (`make layout`). The four folders stand side by side, each with its quads in rows of common-centroid halves (A B B A and C D D C) with dummies and its tails folded under each quad. The ring's 32 segments form one array with the p and n halves interleaved and a dummy at each end, above a row of series resistors on the same pitch, and every tap wire is 19.7 um of met2. The reference and input buses run on met3 below the folders, and the supplies on met4 stripes that reach every strap. The block is about 233 by 563 um. `make layout` also extracts it with capacitance only and merges each device's fingers back into one multi-finger device (`tools/merge_fingers.py`), because the 7,500 separate fingers of Magic's extraction slowed every bench about sixfold; the merged netlist gave the same crossings as signoff's own extraction. `signoff/fine_core.toml` judges the block's DRC, LVS and its DNL row on that netlist.
+
+The pins of the fine core are `vdd`, `vss` and `vbn` and the inputs `vinp`, `vinn` on the left ends of the met3 buses, the 25 ladder taps `r0` to `r24` on the same buses, and the 32 preamp inputs `s0p` to `s15n` at the top edge on met2.
 
 ## Pins
 
@@ -125,7 +148,7 @@ This cut converts at every corner and meets every row of the specification that 
 
 ## Commands
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Yosys and the `signoff` command. `signoff` is the project's sign-off tool. It is not part of this repository and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module, for the layout plot), Verilator, Icarus Verilog, Yosys and the `signoff` command. `signoff` is the project's sign-off tool. It is not part of this repository and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 Build everything from source, pick the trim code and convert a 115% test tone at the typical corner:
 
@@ -133,13 +156,13 @@ Build everything from source, pick the trim code and convert a 115% test tone at
 make tone
 ```
 
-Run the tests and the whole sign-off (this is what CI runs):
+Run the tests and the whole sign-off, first of the drawn fine core and then of the macro (this is what CI runs):
 
 ```
 make test
 ```
 
-`make build` netlists the xschem schematics, compiles the measurements, the co-simulation library and the encoder's gate netlist. `make test-measures` and `make encoder-bench` run the short tests on their own. To simulate one bench at one corner, use `signoff sim signoff/safefold.toml BENCH --corner tt`.
+`make build` netlists the xschem schematics, compiles the measurements, the co-simulation library and the encoder's gate netlist, and draws and extracts the fine core (`make layout`). `signoff run signoff/fine_core.toml` judges the fine core alone: DRC, LVS, its extraction and its DNL row. `$PYTHON_EXE tools/plot_layout.py` redraws `doc/plots/fine_core_layout.png` from the GDS. `make test-measures` and `make encoder-bench` run the short tests on their own. To simulate one bench at one corner, use `signoff sim signoff/safefold.toml BENCH --corner tt`.
 
 Two longer runs are kept out of CI and recorded in `doc/`. `make crossed-corners` runs the block benches at the crossings that the operating ranges allow (ss at -20 C and 1.62 V with res low, ff at 85 C and 1.62 V with res high, sf and fs, tt with res high and res low) and the untrimmed yield at ss, -20 C, res low, through `corners/crossed.toml`, and writes `doc/crossed_corners.md`. `make folder-mismatch` runs the fine core over 40 mismatch samples at slow_cold and writes each crossing's sigma to `doc/folder_mismatch.md`.
 
@@ -153,14 +176,15 @@ The trim code is picked as a production tester would, at 27 C and 1.8 V. With th
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols, each device with the reason for its size beside it |
 | `spice/` | hand-written subcircuits above the leaves, up to `safefold_adc` |
+| `layout/` | the Magic script that draws the fine core, and its extraction script |
 | `rtl/` | encoder and its d_cosim wrapper |
 | `meas/` | SystemVerilog measurements and the trim procedure: convert judge, beat error, DC transfer, trim |
 | `benches/` | ngspice decks of the sign-off benches, with their post scripts and shared pieces in `benches/lib/` |
 | `scripts/` | the trim procedure and trimmed-bench runners, the encoder bench, the longer recorded runs |
 | `corners/` | the crossed-corner configuration, kept outside `signoff/` because it has no lock of its own |
 | `tb/`, `tests/` | encoder bench and reset test, tests of the measurements, test inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design failure notes, the recorded crossed-corner and mismatch runs, plots |
-| `tools/` | the scripts that write the recorded tables and plots, and the bench seconds of a run |
+| `signoff/` | sign-off configurations of the macro and of the drawn fine core, the locked limits and the pending list |
+| `doc/` | design review table, design failure notes, the recorded crossed-corner and mismatch runs, the records of the attempts on the rows that stay unmet, plots |
+| `tools/` | the finger merge of the extraction, the scripts that write the recorded tables and plots, and the bench seconds of a run |
 
 The schematics in `xschem/` are the sources of the leaf cells. Edit them in xschem, and `make` netlists them.
