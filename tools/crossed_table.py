@@ -23,7 +23,8 @@ with open(target, "w") as out:
     out.write("This file is written by `make crossed-corners` (scripts/crossed_corners.sh and\n")
     out.write("tools/crossed_table.py) from one `signoff sim corners/crossed.toml BENCH --corner CORNER`\n")
     out.write(f"run of each block bench at each crossed corner, on commit {commit}, and a 40-sample\n")
-    out.write("untrimmed run at ss, -20 C, 1.62 V, res low. Figures are from the schematic.\n\n")
+    out.write("untrimmed run at ss, -20 C, 1.62 V, res low. The fine core is its extracted layout; the\n")
+    out.write("other blocks are schematics.\n\n")
     out.write("| Bench | Corner | Row | Limit | Figure | Unit | Status |\n|---|---|---|---|---|---|---|\n")
     for bench, corner, about, limit, worst, unit, status in rows:
         out.write(f"| {bench} | {corner} | {about} | {limit} | {worst} | {unit} | {status} |\n")
