@@ -391,13 +391,16 @@ extraction. The findings of the drawn block:
        holds the extra current (17.5 mW against 18).
    * - L-2
      - The tap skew is 20.6 to 23.6 ps over the corners on the extraction
-       against 6.3 to 7.7 ps on the schematic. The delay of one tap moves by up to 12 ps between its
-       crossings at p = 16, 32 and 48, and the extra capacitance scales that
-       spread; without any wiring capacitance the extraction gives 10.2 ps.
+       against 6.3 to 7.7 ps on the schematic. The folder taps lead the middle
+       taps by 5 to 10 ps and folder A's group leads the others by about
+       10 ps.
      - moderate
-     - Not fixed. Narrower ring rails and stronger tails were tried (see
-       ``doc/failures.md``). Folders with their quads side by side, for short
-       xp, xn and tail lines, are the fix left to do.
+     - Not fixed. Per-tap series lengths met the row (5.7 to 9.2 ps at the
+       least added resistance) but raised the beat error at slow_cold from
+       1.41 to 1.48 LSB, and the full equalisation to 1.56 LSB, so the delay
+       spread costs the beat error less than the bandwidth that equalising
+       it takes. Shorter xp, xn, tail and output wiring is the fix left to do
+       (see ``doc/failures.md``).
      - Row ``tap_skew``, pending.
    * - L-3
      - Magic extracts every gate finger as its own device: 6,400 devices

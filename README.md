@@ -94,7 +94,7 @@ The project's own rows cover findings of the design review (see `doc/design_revi
 | coarse_thresholds | 6 LSB | 1.20 | fast_hot | schematic | met |
 | slew_offset | +-0.2 LSB | -0.13 | tt | extracted fine core, schematic bias | met |
 
-The extraction's wiring raised the folder time constant from 318 to 397 ps at tt and the beat error to 1.50 LSB, so the fold tails were made 22% stronger, which brought the time constant to 341 ps at tt and the beat error back within its row (`doc/failures.md`). The tap skew on the extraction is listed as a layout finding (L-2 in `doc/design_review.rst`).
+The extraction's wiring raised the folder time constant from 318 to 397 ps at tt and the beat error to 1.50 LSB, so the fold tails were made 22% stronger, which brought the time constant to 341 ps at tt and the beat error back within its row (`doc/failures.md`). The tap skew on the extraction is listed as a layout finding (L-2 in `doc/design_review.rst`): series lengths that meet its row were tried and raised the beat error at slow_cold to 1.48 LSB or more, so they were not adopted.
 
 Seconds of each bench in the macro's run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (794 s of spec on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include their trim procedure. The benches add up to about 5,000 CPU seconds; with the layout build (about 90 s), the fine core's DRC, LVS and extraction checks (about 250 s), its DNL row (7 s), the macro's extraction match and the three planted faults (about 550 s), the whole of CI took about 22 minutes on 8 cores and about 6,000 CPU seconds.
 

@@ -29,7 +29,7 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Replicas floating on the extraction.** The headroom replicas sensed xdut.xcore.xfa.tp0, a schematic name that the flat extraction does not have, so every operating point failed. They sense the extraction's names (xdut.xcore.xfa_tp0) now.
 - **DNL row judged on the schematic.** fine_core_dc biased the core through bias_gen, which has no layout, so the row of signoff/fine_core.toml counted as schematic. The bench now holds the bias diode itself.
 - **Time constant up a quarter with the wiring.** The drawn folders are 56 um wide and 360 um tall, and the common-gate sources (xp, xn) carry about 225 fF of wiring each, the folder outputs about 72 fF with the ring's rails. The time constant at tt went from 318 to 397 ps and the beat error to 1.50 LSB against 1.5. The tails are now 88 fingers (22% more current, kept in the common-gate devices), the quads 72 um and the loads 1180 ohm, after the recorded folder attempts; the time constant on the extraction is 341 ps at tt.
-- **Tap skew 23 ps on the extraction.** With every wiring capacitance removed the extracted netlist still gives 10.2 ps (the drawn junction areas) against 6.3 ps on the schematic, and the delay of one tap moves by up to 12 ps between its crossings at p = 16, 32 and 48. The extra capacitance on the common-gate sources, tails and outputs scales that spread. Narrower ring rails (72 to 61 fF on the folder outputs) gave 23.9 ps, and the 22% tail increase 21.2 ps. A folder drawn with its quads side by side, for shorter xp, xn and tail lines, is the fix left to do.
+- **Tap skew 23 ps on the extraction.** The series resistors in front of the preamps were sized on the schematic, where the taps were within 7.7 ps. On the extraction the folder taps lead the middle taps by 5 to 10 ps and folder A's group leads the others by about 10 ps; the spread is 20.6 to 23.6 ps. Narrower ring rails gave 23.9 ps and stronger tails 21.2 ps. Each tap given its own series length from the extracted delays (and a resistor on the middle tap between folders A and B) met the row, 1.8 to 5.7 ps, but the extra resistance raised the beat error at slow_cold from 1.41 to 1.56 LSB, over its 1.5 limit. Only the lengthening the row needs (tap 0 to 13.4 um, tap 1 to 4.1 um, tap 4 to 9.8 um and a 0.6 um resistor on tap 2) gave 5.7 to 9.2 ps with a beat error of 1.48 LSB at slow_cold (1.21 at tt, 1.23 at fast_hot). Neither was adopted: the beat error is the converter's main figure, and on the extraction it is set by the tap bandwidth more than by the delay spread. Less wiring on the common-gate sources, tails and outputs is the way left.
 
 ## Comparators
 
