@@ -42,7 +42,7 @@ with open(target, "w") as out:
     out.write("# Fine core crossings over mismatch\n\n")
     out.write("This file is written by `make folder-mismatch` (scripts/folder_mismatch.sh and\n")
     out.write("tools/crossing_sigma.py) from one `signoff sim signoff/safefold.toml fine_core_dc --corner slow_cold\n")
-    out.write(f"--samples 40` run of commit {commit} on the schematic, with ideal ladder taps. {len(samples)} samples\n")
+    out.write(f"--samples 40` run of commit {commit} on the extracted fine core, with ideal ladder taps. {len(samples)} samples\n")
     out.write("were read.\n")
     out.write("Each crossing is taken against its own sample's line through p = 16 to 48, so gain and offset are\n")
     out.write("removed. The line is extrapolated towards the ends, so the crossing sigma grows there; the sigma\n")

@@ -121,7 +121,7 @@ The plot shows the 16 fine latch inputs of the transfer runs of that sign-off (`
 
 ## Status
 
-This cut converts at every corner and meets every row of the specification that has a transistor bench, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, full scale with the picked code, trim offset, power, headroom and the logic rows. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The open points are the folder's own budget rows (gain at tt and fast_hot and the fast_hot floor, which three recorded attempts show out of reach with this topology; the time constant; the end crossings beyond the range at fast_hot), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, the ladder current's supply sensitivity (out of reach after three attempts), the misses at the crossed corners (`doc/crossed_corners.md`, run on the schematic before the layout), and the parts not built yet: the real-number model and the SNDR bench, the encoder's OpenROAD flow and the model fault.
+This cut converts at every corner and meets every row of the specification that has a transistor bench, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, full scale with the picked code, trim offset, power, headroom and the logic rows. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The open points are the folder's own budget rows (gain at tt and fast_hot and the fast_hot floor, which three recorded attempts show out of reach with this topology; the time constant; the end crossings beyond the range at fast_hot), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, the ladder current's supply sensitivity (out of reach after three attempts), the misses at the crossed corners (`doc/crossed_corners.md`, run with the extracted fine core), and the parts not built yet: the real-number model and the SNDR bench, the encoder's OpenROAD flow and the model fault.
 
 ## Fine core layout
 
