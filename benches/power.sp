@@ -1,9 +1,9 @@
-Power of the analog path and the gate-level encoder
+Power of the analog path and the routed encoder
 .param code=8
 .param amplitude=0.55
 .param frequency=20.3125e6
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/build/logic/encoder_gates.spice
+.include $ROOT/build/logic/encoder_routed.spice
 .include $ROOT/spice/safefold_front.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/safefold_analog.spice
@@ -30,7 +30,7 @@ xanalog vdd 0 vinp vinn iref trim0 trim1 trim2 trim3 clk clk_enc
 + coarse0 coarse1 coarse2 safefold_analog
 xencoder vdd 0 clk_enc rst_n
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ coarse0 coarse1 coarse2 code0 code1 code2 code3 code4 code5 ovf unf encoder_gates
++ coarse0 coarse1 coarse2 code0 code1 code2 code3 code4 code5 ovf unf encoder_routed
 
 * output pin loads
 cl0 code0 0 20f

@@ -13,13 +13,12 @@ module encoder (
   logic [15:0] fine_reg;
   logic [2:0]  coarse_reg;
   logic [15:0] below, above, corrected;
-  logic [4:0]  ones, count;
-  logic        half;
-  logic [3:0]  rest;
+  logic        half, flat, rest_high;
+  logic [3:0]  offset;
   logic        a, b, c;
-  logic [2:0]  region, aligned;
-  logic [6:0]  position;
-  logic        under, over;
+  logic [2:0]  region;
+  logic [3:0]  lower, middle, upper, chosen, low;
+  logic        same, down, up;
 
   // Sample the latches
   always_ff @(posedge clk or negedge rst_n)
@@ -37,16 +36,23 @@ module encoder (
   assign above     = {~fine_reg[0], fine_reg[15:1]};
   assign corrected = (below & fine_reg) | (below & above) | (fine_reg & above);
 
-  // Count the cyclic position
-  always_comb begin
-    ones = '0;
-    for (int i = 0; i < 16; i++)
-      ones = ones + 5'(corrected[i]);
-  end
+  // Locate the edge of the ring word
+  // A clean ring word has one edge, at bit rest (the fine position modulo 16), or none when rest is 0. The code takes
+  // offset = rest - 1 modulo 16, and each offset bit is set by a few runs of edge positions; an edge inside a run shows
+  // as a difference between the bits at its ends. The edge is decoded directly, because a 16-bit popcount does not fit
+  // the period at ss_n40C_1v60.
+  assign half      = corrected[15];
+  assign flat      = corrected[15] == corrected[0];
+  assign rest_high = corrected[15] != corrected[8];
 
-  assign count = corrected[0] ? ones : 5'd0 - ones;
-  assign half  = count[4];
-  assign rest  = count[3:0];
+  assign offset[3] = corrected[8] == corrected[0];
+  assign offset[2] = (corrected[8] != corrected[4]) | (corrected[12] == corrected[0]);
+  assign offset[1] = (corrected[4] != corrected[2]) | (corrected[8] != corrected[6])
+                   | (corrected[12] != corrected[10]) | (corrected[14] == corrected[0]);
+  assign offset[0] = (corrected[2] != corrected[1]) | (corrected[4] != corrected[3])
+                   | (corrected[6] != corrected[5]) | (corrected[8] != corrected[7])
+                   | (corrected[10] != corrected[9]) | (corrected[12] != corrected[11])
+                   | (corrected[14] != corrected[13]) | flat;
 
   // Decode the coarse region
   // The region is held offset by two, 1 for R = -1 up to 6 for R = 4.
@@ -61,16 +67,29 @@ module encoder (
     else
       region = a ? 3'd6 : 3'd1;
 
-  // Align the region with the fine half
-  assign aligned = (region[0] == half) ? region
-                 : (rest >= 4'd9)      ? region - 3'd1
-                 :                       region + 3'd1;
+  // Clamp each group the region can align to
+  // A group is {unf, ovf, code[5:4]}. Groups 0 and 1 hold N <= 0 and groups 6 and 7 hold N >= 65, which read 0 and 63.
+  function automatic logic [3:0] clamp(logic [2:0] group);
+    if (group <= 3'd1)
+      clamp = 4'b1000;
+    else if (group >= 3'd6)
+      clamp = 4'b0111;
+    else
+      clamp = {2'b00, 2'(group - 3'd2)};
+  endfunction
 
-  // Clamp to the range
-  // The position is N + 32, so N <= 0 and N >= 65 become 32 and 97.
-  assign position = {aligned, rest};
-  assign under    = position <= 7'd32;
-  assign over     = position >= 7'd97;
+  assign lower  = clamp(region - 3'd1);
+  assign middle = clamp(region);
+  assign upper  = clamp(region + 3'd1);
+
+  // Align the region with the fine half
+  // The code is 16 * (group - 2) + offset, where the group is the aligned region, less one when rest is 0.
+  // A region whose parity disagrees with the half moves down when rest >= 9 and up otherwise.
+  assign same   = region[0] == half;
+  assign down   = same ? flat : rest_high;
+  assign up     = !same && !rest_high && !flat;
+  assign chosen = down ? lower : up ? upper : middle;
+  assign low    = (offset & {4{!chosen[3]}}) | {4{chosen[2]}};
 
   // Register the result
   always_ff @(posedge clk or negedge rst_n)
@@ -79,9 +98,7 @@ module encoder (
       ovf  <= 1'b0;
       unf  <= 1'b0;
     end else begin
-      code <= under ? 6'd0 : over ? 6'd63 : 6'(position - 7'd33);
-      ovf  <= over;
-      unf  <= under;
+      {unf, ovf, code} <= {chosen, low};
     end
 
 endmodule

@@ -1,0 +1,9 @@
+# Repair after the tree
+
+# Read the SDC again, so that the port budgets count from the built tree
+set ::clock_tree_built 1
+source $::env(ENCODER_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
