@@ -24,10 +24,11 @@ clean:
 	rm -rf $(BUILD)
 
 include mk/logic.mk
+include mk/flow.mk
 
 # measurements, compiled by Verilator
 MEASURE_FLAGS := --binary -j 4 -Wall -Wno-fatal -Wno-UNUSEDSIGNAL
-MEASURES := convert_judge beat_error transfer
+MEASURES := convert_judge beat_error transfer sndr
 
 .PHONY: measures test-measures
 measures: $(foreach m,$(MEASURES),$(BUILD)/meas/$(m)/$(m))
@@ -40,6 +41,10 @@ $(BUILD)/meas/beat_error/beat_error: meas/record_pkg.sv meas/beat_error.sv
 	@mkdir -p $(@D)
 	verilator $(MEASURE_FLAGS) --top-module beat_error -Mdir $(@D) $^ -o beat_error >/dev/null
 
+$(BUILD)/meas/sndr/sndr: meas/record_pkg.sv meas/sndr.sv
+	@mkdir -p $(@D)
+	verilator $(MEASURE_FLAGS) --top-module sndr -Mdir $(@D) $^ -o sndr >/dev/null
+
 # the transfer decodes through the encoder RTL itself
 $(BUILD)/meas/transfer/transfer: meas/sweep_pkg.sv meas/sweep_decoder.sv meas/transfer.sv rtl/encoder.sv
 	@mkdir -p $(@D)
@@ -48,7 +53,7 @@ $(BUILD)/meas/transfer/transfer: meas/sweep_pkg.sv meas/sweep_decoder.sv meas/tr
 # the trim procedure shares the sweep reader and decodes through the encoder RTL
 measures: $(BUILD)/meas/trim_procedure/trim_procedure
 
-$(BUILD)/meas/trim_procedure/trim_procedure: meas/sweep_pkg.sv meas/sweep_decoder.sv meas/trim_procedure.sv rtl/encoder.sv
+$(BUILD)/meas/trim_procedure/trim_procedure: meas/sweep_pkg.sv meas/trim_pkg.sv meas/sweep_decoder.sv meas/trim_procedure.sv rtl/encoder.sv
 	@mkdir -p $(@D)
 	verilator $(MEASURE_FLAGS) --timing --top-module trim_procedure -Mdir $(@D) $^ -o trim_procedure >/dev/null
 
@@ -57,6 +62,22 @@ test-measures: measures
 	bash tests/meas/beat_error.sh
 	bash tests/meas/transfer.sh
 	bash tests/meas/trim_procedure.sh
+	bash tests/meas/sndr.sh
+
+# real-number model, its sine record and its trim tester, compiled by Verilator
+MODEL_FLAGS := --binary --timing -j 4 -Wall -Wno-fatal -Wno-UNUSEDSIGNAL -Wno-TIMESCALEMOD -Wno-ZERODLY
+MODEL_SOURCES := model/fold_pkg.sv model/block_pkg.sv rtl/encoder.sv model/safefold_model.sv
+
+.PHONY: model
+model: $(BUILD)/model/sine_record/sine_record $(BUILD)/model/trim_tester/trim_tester
+
+$(BUILD)/model/sine_record/sine_record: $(MODEL_SOURCES) model/sine_record.sv
+	@mkdir -p $(@D)
+	verilator $(MODEL_FLAGS) --top-module sine_record -Mdir $(@D) $^ -o sine_record >/dev/null
+
+$(BUILD)/model/trim_tester/trim_tester: meas/trim_pkg.sv $(MODEL_SOURCES) model/trim_tester.sv
+	@mkdir -p $(@D)
+	verilator $(MODEL_FLAGS) --top-module trim_tester -Mdir $(@D) $^ -o trim_tester >/dev/null
 
 # fine core layout, drawn by Magic from one script into build/gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -79,7 +100,7 @@ $(BUILD)/extracted/fine_core.spice: $(BUILD)/gds/fine_core.gds layout/extract.tc
 
 # everything the benches need, from source
 .PHONY: build test signoff
-build: netlists measures cosim gates layout
+build: netlists measures model cosim gates routed layout
 
 # short tests of the measurements and the encoder, then the whole sign-off
 test: build

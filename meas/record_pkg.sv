@@ -32,6 +32,7 @@ package record_pkg;
     real value [8];
 
     record.count = 0;
+    if (!rows_valid(path, vdd)) return 0;
     handle = $fopen(path, "r");
     if (handle == 0) begin
       $display("record: cannot open %s", path);
@@ -83,6 +84,87 @@ package record_pkg;
       $display("record: %s holds no sample", path);
       return 0;
     end
+    return 1;
+  endfunction
+
+  // Plain decimal number: sign, digits with one point, optional exponent
+  function automatic bit is_number(input string word);
+    int i, digits;
+    i = 0;
+    digits = 0;
+    if (i < word.len() && (word[i] == "+" || word[i] == "-")) i++;
+    while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin i++; digits++; end
+    if (i < word.len() && word[i] == ".") begin
+      i++;
+      while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < word.len() && (word[i] == "e" || word[i] == "E")) begin
+      i++;
+      if (i < word.len() && (word[i] == "+" || word[i] == "-")) i++;
+      digits = 0;
+      while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin i++; digits++; end
+      if (digits == 0) return 0;
+    end
+    return i == word.len();
+  endfunction
+
+  // Check every row for nine numbers and logic levels. Verilator's %f takes words
+  // such as "e" as a number, so each field is split out and checked by hand.
+  function automatic bit rows_valid(input string file_name, input real supply);
+    int file, row, fields, first;
+    string line, word;
+    real value;
+
+    file = $fopen(file_name, "r");
+    if (file == 0) begin
+      $display("record: cannot open %s", file_name);
+      return 0;
+    end
+    if ($fgets(line, file) == 0) begin
+      $display("record: %s is empty", file_name);
+      $fclose(file);
+      return 0;
+    end
+
+    row = 0;
+    while ($fgets(line, file) != 0) begin
+      fields = 0;
+      first = -1;
+      for (int i = 0; i <= line.len(); i++) begin
+        if (i < line.len() && line[i] != " " && line[i] != "\t" && line[i] != "\n" &&
+            line[i] != "\r") begin
+          if (first < 0) first = i;
+          continue;
+        end
+        if (first < 0) continue;
+        word = line.substr(first, i - 1);
+        first = -1;
+        if (!is_number(word)) begin
+          $display("record: %s row %0d field %0d is '%s', not a number", file_name, row, fields,
+                   word);
+          $fclose(file);
+          return 0;
+        end
+        value = word.atoreal();
+        if (fields > 0 && (value < -0.2 * supply || value > 1.2 * supply)) begin
+          $display("record: %s row %0d field %0d is %s, no logic level", file_name, row, fields,
+                   word);
+          $fclose(file);
+          return 0;
+        end
+        fields++;
+      end
+
+      // blank lines are harmless, any other count is not
+      if (fields != 0 && fields != 9) begin
+        $display("record: %s row %0d has %0d fields, not 9", file_name, row, fields);
+        $fclose(file);
+        return 0;
+      end
+      if (fields == 9) row++;
+    end
+    $fclose(file);
     return 1;
   endfunction
 

@@ -4,7 +4,7 @@ module transfer;
   import sweep_pkg::*;
 
 
-  string path, offsets_path;
+  string path, offsets_path, codes_path;
   int handle, status, index;
   string header, word;
   sweep_t sweep;
@@ -84,6 +84,20 @@ module transfer;
     $display("no_missing_code = %0d", missing == 0 ? 1 : 0);
     $display("full_scale_v = %.5f", lsb * 64.0);
     $display("mid_edge_v = %.6e", edges[32]);
+
+    // write each code's lower edge, DNL and INL for the datasheet's plot
+    if ($value$plusargs("codes=%s", codes_path)) begin
+      handle = $fopen(codes_path, "w");
+      if (handle == 0) begin
+        $display("transfer: cannot write %s", codes_path);
+        $fatal(1);
+      end
+      $fdisplay(handle, "code edge_v dnl_lsb inl_lsb");
+      for (int k = 1; k <= 62; k++)
+        $fdisplay(handle, "%0d %.6f %.4f %.4f", k, edges[k], seen[k] ? (edges[k + 1] - edges[k]) / lsb - 1.0 : -1.0,
+                  (edges[k] - edges[1]) / lsb - (k - 1));
+      $fclose(handle);
+    end
 
     // print the latch part beside the figures
     if (with_offsets) begin

@@ -2,11 +2,8 @@
 
 module trim_procedure;
   import sweep_pkg::*;
+  import trim_pkg::*;
 
-  localparam int MaxRamps = 4;
-  localparam int Codes = 16;
-  // The ladder current is 25 fixed steps plus one step for each code.
-  localparam real FixedSteps = 25.0;
   // Rows further apart than this are the gap between two windows, where no edge is interpolated.
   localparam real MaxStep = 0.02;
 
@@ -14,11 +11,9 @@ module trim_procedure;
   real no_shift [Latches];
   int level [MaxRows];
   string path;
-  int ramps, best, code_read;
-  int ramp_code [MaxRamps];
-  real scale [MaxRamps];
-  real predicted [Codes];
-  real target, error, best_error, mid;
+  int best, code_read;
+  ramps_t ramps;
+  real target, mid;
   bit measured;
 
   sweep_decoder decoder ();
@@ -39,47 +34,36 @@ module trim_procedure;
     end
 
     // measure every ramp the tester has taken so far
-    ramps = 0;
-    while (ramps < MaxRamps && ramp_argument(ramps, path, code_read)) begin
+    ramps.count = 0;
+    while (ramps.count < MaxRamps && ramp_argument(ramps.count, path, code_read)) begin
       if (code_read < 0 || code_read >= Codes) begin
-        $display("trim: ramp %0d has code %0d, outside 0 to %0d", ramps, code_read, Codes - 1);
+        $display("trim: ramp %0d has code %0d, outside 0 to %0d", ramps.count, code_read, Codes - 1);
         $fatal(1);
       end
-      for (int r = 0; r < ramps; r++)
-        if (ramp_code[r] == code_read) begin
-          $display("trim: code %0d was ramped twice", code_read);
-          $fatal(1);
-        end
-      ramp_code[ramps] = code_read;
-      measure_ramp(path, code_read, scale[ramps]);
-      $display("full_scale_code%0d_v = %.5f", code_read, scale[ramps]);
-      ramps++;
+      if (ramped(ramps, code_read)) begin
+        $display("trim: code %0d was ramped twice", code_read);
+        $fatal(1);
+      end
+      ramps.code[ramps.count] = code_read;
+      measure_ramp(path, code_read, ramps.scale[ramps.count]);
+      $display("full_scale_code%0d_v = %.5f", code_read, ramps.scale[ramps.count]);
+      ramps.count++;
     end
-    if (ramps == 0) begin
+    if (ramps.count == 0) begin
       $display("trim: needs +ramp0=FILES +code0=N, and more ramps as +ramp1 and +code1");
       $fatal(1);
     end
 
     // predict each code and pick the one nearest the target
-    foreach (predicted[c]) predicted[c] = predict(c);
-    best = 0;
-    best_error = 1e9;
-    foreach (predicted[c]) begin
-      error = predicted[c] > target ? predicted[c] - target : target - predicted[c];
-      if (error < best_error) begin
-        best_error = error;
-        best = c;
-      end
-    end
-    measured = 0;
-    for (int r = 0; r < ramps; r++) if (ramp_code[r] == best) measured = 1;
+    best = pick(ramps, target);
+    measured = ramped(ramps, best);
 
-    $display("trim: predicted full scale %.5f V at code %0d, %.2f%% from %.3f V", predicted[best],
-             best, 100.0 * (predicted[best] / target - 1.0), target);
+    $display("trim: predicted full scale %.5f V at code %0d, %.2f%% from %.3f V", predict(ramps, best),
+             best, 100.0 * (predict(ramps, best) / target - 1.0), target);
     $display("trim_code = %0d", best);
-    $display("predicted_full_scale_v = %.5f", predicted[best]);
+    $display("predicted_full_scale_v = %.5f", predict(ramps, best));
     $display("checked = %0d", measured);
-    if (measured) $display("full_scale_v = %.5f", predicted[best]);
+    if (measured) $display("full_scale_v = %.5f", predict(ramps, best));
     else $display("ramp_code = %0d", best);
     $finish;
   end
@@ -159,27 +143,6 @@ module trim_procedure;
                1e3 * (ramp.input_volts[row] - ramp.input_volts[row - 1]), ramp.input_volts[row]);
       $fatal(1);
     end
-  endfunction
-
-  // Full scale at a code: measured where the code was ramped, else from the
-  // two nearest ramps by a straight line in code, or from one ramp by the
-  // nominal ratio of ladder currents
-  function automatic real predict(input int c);
-    int near, next;
-    near = 0;
-    for (int r = 1; r < ramps; r++)
-      if (distance(ramp_code[r], c) < distance(ramp_code[near], c)) near = r;
-    if (ramp_code[near] == c) return scale[near];
-    if (ramps == 1) return scale[0] * (FixedSteps + c) / (FixedSteps + ramp_code[0]);
-    next = near == 0 ? 1 : 0;
-    for (int r = 0; r < ramps; r++)
-      if (r != near && distance(ramp_code[r], c) < distance(ramp_code[next], c)) next = r;
-    return scale[near] + (scale[next] - scale[near]) * (c - ramp_code[near])
-           / (ramp_code[next] - ramp_code[near]);
-  endfunction
-
-  function automatic int distance(input int a, input int b);
-    return a > b ? a - b : b - a;
   endfunction
 
 endmodule

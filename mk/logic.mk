@@ -22,11 +22,11 @@ cosim: $(LOGIC)/encoder_cosim.so
 
 gates: $(LOGIC)/encoder_gates.spice
 
-# Verilator bench around the analytic front end
-$(LOGIC)/encoder_tb/encoder_tb: $(ENCODER_RTL) tb/encoder_tb.sv
+# Verilator bench around the model's front-end equations
+$(LOGIC)/encoder_tb/encoder_tb: model/fold_pkg.sv $(ENCODER_RTL) tb/encoder_tb.sv
 	@mkdir -p $(@D)
 	verilator --binary --timing --timescale 1ns/1ps -j 2 --top-module encoder_tb \
-	  -Mdir $(@D) -o encoder_tb $(ENCODER_RTL) tb/encoder_tb.sv >$(@D)/build.log 2>&1 \
+	  -Mdir $(@D) -o encoder_tb model/fold_pkg.sv $(ENCODER_RTL) tb/encoder_tb.sv >$(@D)/build.log 2>&1 \
 	  || { tail -20 $(@D)/build.log; exit 1; }
 
 # Icarus reset test

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
-# Trim procedure at 27 C and 1.8 V on the transistors of one signoff run
+# Trim procedure at 27 C and 1.8 V on the transistors of one signoff run: [NAME]
+# The code and full scales go to NAME_code, NAME_full_scale and NAME_untrimmed_scale.
 set -euo pipefail
+name=${1:-trim}
 root=$(pwd)
 folder=${SIGNOFF_DIR:?needs SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?needs SIGNOFF_HEADER}
@@ -87,9 +89,9 @@ done
 
 full_scale=$(sed -n 's/^full_scale_v = \([-0-9.]*\)$/\1/p' <<<"$output")
 untrimmed=$(sed -n 's/^full_scale_code8_v = \([-0-9.]*\)$/\1/p' <<<"$output")
-echo "$code" >"$folder/trim_code"
-echo "$full_scale" >"$folder/trim_full_scale"
-echo "$untrimmed" >"$folder/trim_untrimmed_scale"
+echo "$code" >"$folder/${name}_code"
+echo "$full_scale" >"$folder/${name}_full_scale"
+echo "$untrimmed" >"$folder/${name}_untrimmed_scale"
 echo "trim: code $code picked after $count ramps, full scale $full_scale V at 27 C and 1.8 V"
-echo "trim_code = $code"
-echo "trim_full_scale_v = $full_scale"
+echo "${name}_code = $code"
+echo "${name}_full_scale_v = $full_scale"

@@ -10,8 +10,8 @@ netlist=${SIGNOFF_NETLIST:?needs SIGNOFF_NETLIST}
 [[ -f "$deck" ]] || { echo "Error: trimmed bench: no deck $deck"; exit 1; }
 source "$root/benches/lib/ngspice_run.sh"
 
-# pick the code at 27 C and 1.8 V
-bash "$root/scripts/trim_procedure.sh"
+# pick the code on the model at 27 C and 1.8 V
+bash "$root/scripts/model_trim.sh"
 code=$(cat "$folder/trim_code")
 scale=$(cat "$folder/trim_full_scale")
 untrimmed=$(cat "$folder/trim_untrimmed_scale")

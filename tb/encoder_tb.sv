@@ -39,31 +39,13 @@ module encoder_tb;
   int    points;
   string examples [$];
 
+  // Take the fine signals from the model's folding equations
   function automatic real quad(real p, real middle);
-    return $tanh((p - middle) / width);
+    return fold_pkg::quad(p, middle, width);
   endfunction
 
-  // Sum the quads of one folder
-  // Folder A has seven folds from -16 to 80. Folders B to D have six and carry one quad's swing of balance.
-  function automatic real folder(real p, int origin);
-    real sum;
-    int  folds;
-    sum   = (origin == 0) ? 0.0 : 1.0;
-    folds = (origin == 0) ? 7 : 6;
-    for (int i = 0; i < folds; i++)
-      sum += ((i % 2 == 1) ? 1.0 : -1.0) * quad(p, real'(origin - 16 + 16 * i));
-    return sum;
-  endfunction
-
-  // Interpolate one fine signal
   function automatic real signal(real p, int m);
-    int  k, j;
-    real here, next;
-    k    = m / 4;
-    j    = m % 4;
-    here = folder(p, 4 * k);
-    next = (k == 3) ? -folder(p, 0) : folder(p, 4 * (k + 1));
-    return ((4 - j) * here + j * next) / 4.0;
+    return fold_pkg::signal(p, m, width);
   endfunction
 
   function automatic logic [15:0] fine_bits(real p);

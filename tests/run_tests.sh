@@ -20,6 +20,9 @@ run tests/meas/convert_judge.sh
 run tests/meas/beat_error.sh
 run tests/meas/transfer.sh
 run tests/meas/trim_procedure.sh
+run tests/meas/sndr.sh
+run tests/tools/plot_datasheet.sh
+run tests/flow/routed_spice.sh
 run scripts/encoder_bench.sh
 
 mkdir -p build/tests

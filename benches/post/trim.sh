@@ -49,3 +49,24 @@ if awk -v v="$supply" 'BEGIN { exit !(v > 1.799 && v < 1.801) }'; then
     printf "offset_shift_lsb = %.4e\n", shift < 0 ? -shift : shift
   }'
 fi
+
+# check the model's pick against the procedure on the transistors' own ramps
+bash scripts/trim_procedure.sh transistor_trim | grep -E '^trim: (code|predicted)|^transistor_trim_code'
+echo "model_trim_code = $code"
+
+# model full scale at the picked code and this run's supply
+tester=build/model/trim_tester/trim_tester
+if awk -v v="$supply" 'BEGIN { exit !(v > 1.799 && v < 1.801) }'; then
+  tag=trim
+else
+  tag=supply
+  bash scripts/model_blocks.sh supply 27 "$supply" static
+fi
+blocks=$folder/model_$tag
+grep -qx "code $code" "$blocks/core_code.dat" || bash scripts/model_blocks.sh "$tag" 27 "$supply" core "$code"
+model=$("$tester" +static +blocks="$blocks" +code="$code" | sed -n "s/^full_scale_code${code}_v = \([-0-9.]*\)\$/\1/p" | grep .) \
+  || { echo "Error: trim: no model full scale at code $code" >&2; exit 1; }
+awk -v m="$model" -v p="$picked" 'BEGIN {
+  printf "fs_model_v = %.5f\n", m
+  printf "fs_model_difference_pct = %.3f\n", 100 * (m / p - 1.0)
+}'
