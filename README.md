@@ -1,8 +1,8 @@
 # safefold-adc
 
-safefold-adc is a 6-bit, 200 MS/s folding-and-interpolating ADC, built as a hard macro for a SKY130 receiver in a 400 Mb/s PAM4 plastic-optical-fibre link. It sits at the baud-rate front end of the DSP. Four folding amplifiers with dummy end folds, a 32-resistor interpolation ring and 16 fine comparators resolve the folded signals, and three folded coarse comparators set the region and the flags. The 19 StrongARM latches sample the folded signals directly on the rising clock edge, so there is no track-and-hold. A 4-bit binary-weighted trim DAC sets the reference ladder current, and with it full scale, in 3% steps. The SystemVerilog encoder corrects bubbles, counts the cyclic fine code, synchronises it with the coarse region and registers a binary code with overflow and underflow flags.
+safefold-adc is a 6-bit, 200 MS/s folding-and-interpolating ADC, built as a hard macro for a SKY130 receiver in a 400 Mb/s PAM4 plastic-optical-fibre link. It sits at the baud-rate front end of the DSP. Four folding amplifiers with dummy end folds, a 32-resistor interpolation ring and 16 fine comparators resolve the folded signals, and three folded coarse comparators set the region and the flags. The 19 StrongARM latches sample the folded signals directly on the rising clock edge, so there is no track-and-hold. A 4-bit binary-weighted trim DAC sets the reference ladder current, and with it full scale, in 3% steps. The SystemVerilog encoder corrects bubbles, decodes the position of the edge in the cyclic fine code, synchronises it with the coarse region and registers a binary code with overflow and underflow flags.
 
-This is the second cut. The folders were redesigned for sharp folds (weak-inversion quads, common-gate outputs, DC-subtracting current sources and a delay-equalised interpolation ring), every latch decides with its own offset in the DC benches, and the trim code is picked by a SystemVerilog tester sequence at 27 C and 1.8 V before every bench that judges a trimmed part. The fine core (the four folders and the interpolation ring) is drawn in Magic, passes DRC and LVS, and every bench that holds it simulates its extraction; the other analog blocks are transistors on the schematic. The whole macro converts at every corner. The real-number model, the SNDR bench and the encoder's OpenROAD flow are not built yet, and several of the project's own rows are still unmet (see Status).
+This is the second cut. The folders were redesigned for sharp folds (weak-inversion quads, common-gate outputs, DC-subtracting current sources and a delay-equalised interpolation ring), and every latch decides with its own offset in the DC benches. The fine core (the four folders and the interpolation ring) is drawn in Magic, passes DRC and LVS, and every bench that holds it simulates its extraction; the other analog blocks are transistors on the schematic. A real-number SystemVerilog model, with its parameters from block runs at the same corner, runs the trim procedure before every bench that judges a trimmed part and carries the SNDR row. The encoder goes through the stock OpenROAD flow, and the power bench simulates its routed netlist. The whole macro converts at every corner. The datasheet is `doc/datasheet.md`. Several of the project's own rows are still unmet (see Status).
 
 ## Key parameters
 
@@ -168,7 +168,11 @@ Two longer runs are kept out of CI and recorded in `doc/`. `make crossed-corners
 
 ## Trim procedure
 
-The trim code is picked as a production tester would, at 27 C and 1.8 V. With the trim pins at code 8, the input is ramped slowly through windows around the first and last code edges (codes 1 and 63), and full scale is taken as 64/62 of the distance between them. Because the ladder current is 25 steps plus one step for each code, the full scale of every code is predicted from that ramp, and the code nearest 1.00 V is picked. If that is not code 8, the input is ramped once more at the picked code, and the prediction is made again from both ramps. The procedure is `meas/trim_procedure.sv`, and `scripts/trim_procedure.sh` runs it on the transistors of a sign-off run.
+The trim code is picked as a production tester would, at 27 C and 1.8 V. With the trim pins at code 8, the input is ramped slowly through windows around the first and last code edges (codes 1 and 63), and full scale is taken as 64/62 of the distance between them. Because the ladder current is 25 steps plus one step for each code, the full scale of every code is predicted from that ramp, and the code nearest 1.00 V is picked. If that is not code 8, the input is ramped once more at the picked code, and the prediction is made again from both ramps. The sequence runs on the model (`model/trim_tester.sv`, through `scripts/model_trim.sh`) before every bench that judges a trimmed part. The trim bench also runs it on the transistors' own ramps (`meas/trim_procedure.sv`, through `scripts/trim_procedure.sh`) and prints both codes. Both share the prediction and the pick (`meas/trim_pkg.sv`). The datasheet gives the sequence step by step.
+
+## Model
+
+`model/safefold_model.sv` is the real-number model: the folder equations (`model/fold_pkg.sv`, quads as tanh around their ladder taps, folders as alternating sums, the ring as interpolation), with every crossing moved onto the one that the extracted fine core's DC block run measured, three equal poles for each tap from its phase delay at 100 MHz, the preamp's gain and pole, each latch's offset, the comparators' sampling instant, and the encoder RTL itself. Each tap's crossing delay at the beat test's full slope is calibrated against a transient block run of the front end. `scripts/model_blocks.sh` makes the block runs on a sign-off run's netlists at the bench's own corner; no bench shares them with another. The datasheet lists the block runs and what the model takes from each.
 
 ## Repository
 
@@ -178,13 +182,15 @@ The trim code is picked as a production tester would, at 27 C and 1.8 V. With th
 | `spice/` | hand-written subcircuits above the leaves, up to `safefold_adc` |
 | `layout/` | the Magic script that draws the fine core, and its extraction script |
 | `rtl/` | encoder and its d_cosim wrapper |
-| `meas/` | SystemVerilog measurements and the trim procedure: convert judge, beat error, DC transfer, trim |
-| `benches/` | ngspice decks of the sign-off benches, with their post scripts and shared pieces in `benches/lib/` |
-| `scripts/` | the trim procedure and trimmed-bench runners, the encoder bench, the longer recorded runs |
+| `meas/` | SystemVerilog measurements and the trim procedure: convert judge, beat error, DC transfer, SNDR, trim |
+| `model/` | the real-number model, its block-run reader, its sine record and its trim tester |
+| `flow/` | the encoder's configuration and constraints for the stock OpenROAD flow |
+| `benches/` | ngspice decks of the sign-off benches, with their post scripts, shared pieces in `benches/lib/` and the model's block runs in `benches/model/` |
+| `scripts/` | the trim procedure, model and trimmed-bench runners, the SNDR bench, the encoder bench and flow, the longer recorded runs |
 | `corners/` | the crossed-corner configuration, kept outside `signoff/` because it has no lock of its own |
 | `tb/`, `tests/` | encoder bench and reset test, tests of the measurements, test inputs in `tests/cases/` |
 | `signoff/` | sign-off configurations of the macro and of the drawn fine core, the locked limits and the pending list |
 | `doc/` | design review table, design failure notes, the recorded crossed-corner and mismatch runs, the records of the attempts on the rows that stay unmet, plots |
-| `tools/` | the finger merge of the extraction, the scripts that write the recorded tables and plots, and the bench seconds of a run |
+| `tools/` | the finger merge of the extraction, the scripts that write the recorded tables, the datasheet's table and plots, and the bench seconds of a run |
 
 The schematics in `xschem/` are the sources of the leaf cells. Edit them in xschem, and `make` netlists them.

@@ -1,0 +1,104 @@
+# safefold-adc datasheet
+
+safefold-adc is a 6-bit, 200 MS/s folding-and-interpolating analog-to-digital converter, delivered as a hard macro for the SKY130 process. It digitises the 400 Mb/s PAM4 signal of a plastic-optical-fibre receiver at the baud rate. The input is sampled directly by the comparators on the rising clock edge, so there is no track-and-hold in front of it. Four folding amplifiers and a 32-resistor interpolation ring give 16 fine comparators, three folded coarse comparators set the region and the flags, and a SystemVerilog encoder registers a binary code with overflow and underflow flags. A 4-bit trim sets full scale in 3% steps. You pick the trim code once, at test, with the procedure given below.
+
+## Pins
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| vdd | supply | | 1.62 to 1.98 V, analog and encoder |
+| vss | supply | | ground |
+| vinp, vinn | input | analog | differential input, 1.00 V peak-to-peak at 1.0 V common mode, each driven through 50 ohm |
+| iref | input | analog | 20 uA reference current into the macro |
+| trim0 to trim3 | input | vdd logic | full-scale trim code, binary, trim3 the MSB; code 8 is nominal |
+| clk | input | vdd logic | 200 MHz sampling clock; the rising edge is the sampling instant |
+| rst_n | input | vdd logic | active-low reset of the encoder; every output is 0 while it is low |
+| code0 to code5 | output | vdd logic | registered binary code, code5 the MSB |
+| ovf | output | vdd logic | input above full scale; code reads 63 |
+| unf | output | vdd logic | input below full scale; code reads 0 |
+
+The code of the sample taken at a rising clock edge is registered on a falling clock edge and can be read on the following rising edge (see the README for the latency in cycles). Load each output with no more than 20 fF.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Sample rate | | 200 | | MS/s |
+| Reference current | | 20 | | uA |
+| Input common mode | | 1.0 | | V |
+| Full scale, differential peak-to-peak, after trim | 0.98 | 1.00 | 1.02 | V |
+| Source impedance, each input | | 50 | | ohm |
+
+The limits are held at three corners: tt (typical process, 1.8 V, 27 C), slow_cold (slow process, 1.62 V, -20 C, high resistors and capacitors) and fast_hot (fast process, 1.98 V, 85 C, low resistors and capacitors).
+
+## Performance
+
+Every figure names the bench that measured it and what that bench simulates: transistors with the fine core (four folders and the interpolation ring) extracted from its layout and the other analog blocks on their schematics, the schematic alone, the routed encoder, or the real-number model with parameters from block runs at the same corner.
+
+<!-- table start: written by tools/datasheet_table.py, do not edit by hand -->
+<!-- table end -->
+
+## Main curves
+
+The plots are made by `tools/plot_datasheet.py` from the run named above the table, and `doc/plots/fine_core_layout.png` by `tools/plot_layout.py` from the GDS that `make layout` draws.
+
+![DNL and INL against code after trim at the three corners](plots/transfer_dnl_inl.png)
+
+DNL and INL after trim, from the DC transfer of the whole analog path with every latch deciding with its own offset (bench transfer, transistors with the extracted fine core).
+
+![Beat-test error against sample time, transistors and model](plots/beat_error.png)
+
+Error of each sample of the beat test (96.875 MHz at 96% of full scale, 70 input cycles) after the fit of gain, offset and delay, for the transistors and for the model on the same stimulus (bench beat).
+
+![Output spectrum of the model at 98.388671875 MHz](plots/sndr_spectrum.png)
+
+Spectrum of a coherent 4096-point record of the model at 98.388671875 MHz and 0.45 V (-0.9 dBFS), with the code that the trim procedure picked (bench sndr).
+
+![Full scale against trim code at 27 C and 1.8 V](plots/full_scale_trim.png)
+
+Full scale against trim code from the ladder block run of each process corner at 27 C and 1.8 V, with the code that the procedure picked.
+
+![The drawn fine core](plots/fine_core_layout.png)
+
+The fine core as drawn by `layout/fine_core.tcl`: four folders side by side under the interpolation ring, about 233 by 563 um.
+
+## Trimming full scale
+
+Trim full scale once for each part, at 27 C and 1.8 V, with a slow input ramp and the code outputs. Full scale is the distance between the first and last code edges (the input at which the output first reaches code 1 and code 63), times 64/62.
+
+1. Power the part, apply the 20 uA reference current and the 200 MHz clock, hold the trim pins at code 8 and release rst_n.
+2. Ramp the differential input from -0.586 V to -0.375 V and from 0.375 V to 0.586 V, slowly enough that the output settles at each step (a step of 1/32 LSB per clock is ample). Note the input at which the code first reaches 1 and the input at which it first reaches 63.
+3. Compute full scale at code 8, F8 = (last edge - first edge) x 64 / 62. The ladder current is 25 fixed steps plus one step for each code, so code c gives about F8 x (25 + c) / 33. Pick the code whose predicted full scale lies nearest 1.00 V.
+4. If that code is not 8, set it, ramp the input in windows 3 LSB either side of the predicted edges, and predict every code again from a straight line through the two measured codes. Repeat until the picked code is one that you have measured, at most four ramps.
+5. Program the picked code. It holds full scale within 2% from 1.62 to 1.98 V at 27 C. Full scale drifts by about 3 to 4% from 27 C to -20 C and by 4 to 6% to 85 C, which the code does not correct.
+
+The sign-off runs this sequence on the real-number model (`model/trim_tester.sv`), and checks the model's pick against the same sequence on the transistors' own ramps (`meas/trim_procedure.sv`).
+
+## Using the model
+
+`model/safefold_model.sv` is a real-number SystemVerilog model of the macro for chip-level simulations. Its ports are those of the macro, with the inputs as reals: `vinp` and `vinn` are the open-circuit voltages of the two 50 ohm sources that drive the pins, and the encoder is the real RTL. It advances its analog path in 2.5 ps steps, so give it a timescale of 1 ps or finer. It reads its parameters at time zero from a folder of block runs given as `+blocks=FOLDER`:
+
+| File | Block run | What the model takes from it |
+|---|---|---|
+| ladder.dat, input.dat | reference path at every trim code | ladder taps, full scale, the input pins' DC gain from the sources |
+| core.dat, core_code.dat | extracted fine core on the ladder taps of one code | every fine crossing, end crossings included, and each folder's slope and fold height |
+| pole.dat | fine core with its preamps and latches, AC at each tap's crossing | the bandwidth of each tap (three equal poles), the preamp's gain and pole, the input pole |
+| latch_offsets.dat | latches by bisection at the preamps' output common mode | each fine latch's offset |
+| aperture.dat | a latch with the clock buffer | the sampling instant after the clock pin |
+| slew.dat, slew_code.dat | the front end at the beat test's full slope | each crossing's delay at full slope, against the model's own |
+
+`scripts/model_blocks.sh` makes these runs at a given temperature and supply on the netlists of a sign-off run. A model built from one corner's runs is valid at that corner only.
+
+The model reproduces the transistors' full scale within 0.2% and the beat test's peak error within 0.3 LSB at the three corners (rows model_full_scale and model_agreement). Its error between the peaks is smaller than the transistors': the beat test's rms error after the fit is about 0.1 LSB lower on the model. Read the model's SNDR with that in mind.
+
+## Limitations
+
+These rows of the sign-off are not met. Each stands in `signoff/pending` with its reason, and those marked out of reach carry three recorded attempts in `doc/attempts/`.
+
+- The folder gain at a crossing is 0.45 at tt and 0.23 at fast_hot against the 0.7 of the plan's budget (out of reach), and the folder time constant is 322 to 353 ps against 220 ps (out of reach). The beat error, which those budgets serve, holds its row at every corner.
+- The crossings beyond the range (p = -8 to 0 and 64 to 72) move up to 4.4 LSB at fast_hot. They stay in order, so codes 0 and 63 and the flags decode right.
+- The delays from the input to the 16 preamp inputs spread by 21 to 24 ps on the extracted fine core, against 10 ps.
+- The ladder current moves by 0.78% from 1.62 to 1.98 V at slow_cold, against a budget of 0.5% (out of reach). Full scale with the picked code still holds 2% at every supply.
+- Beyond the three sign-off corners, at ss, -20 C and 1.62 V with low-resistance resistors, 3 of 40 mismatch samples have no missing code before trim, and at ff, 85 C and 1.62 V with high-resistance resistors the folders' common-gate devices lose saturation (`doc/crossed_corners.md`).
