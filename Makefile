@@ -66,7 +66,7 @@ test-measures: measures
 
 # real-number model, its sine record and its trim tester, compiled by Verilator
 MODEL_FLAGS := --binary --timing -j 4 -Wall -Wno-fatal -Wno-UNUSEDSIGNAL -Wno-TIMESCALEMOD -Wno-ZERODLY
-MODEL_SOURCES := model/fold_pkg.sv model/block_pkg.sv rtl/encoder.sv model/safefold_model.sv
+MODEL_SOURCES := model/fold_pkg.sv model/block_pkg.sv rtl/encoder.sv model/safefold_model.sv model/sample_clock.sv
 
 .PHONY: model
 model: $(BUILD)/model/sine_record/sine_record $(BUILD)/model/trim_tester/trim_tester

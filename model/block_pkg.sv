@@ -35,12 +35,13 @@ package block_pkg;
   // returns 0 on a missing, short or garbled file
   function automatic bit read_blocks(input string folder, input bit static_only, output blocks_t blocks);
     /* verilator no_inline_task */
-    if (!(read_ladder({folder, "/ladder.dat"}, blocks) && read_input({folder, "/input.dat"}, blocks) &&
+    if (!(read_ladder({folder, "/ladder.dat"}, blocks) &&
+          read_value({folder, "/input.dat"}, "input_gain", 0.5, 1.0, blocks.input_gain) &&
           read_core({folder, "/core.dat"}, blocks) && read_code({folder, "/core_code.dat"}, blocks.core_code)))
       return 0;
     if (static_only) return 1;
     return read_pole({folder, "/pole.dat"}, blocks) && read_latch({folder, "/latch_offsets.dat"}, blocks) &&
-           read_aperture({folder, "/aperture.dat"}, blocks) &&
+           read_value({folder, "/aperture.dat"}, "aperture_ps", 1.0, 1000.0, blocks.aperture_ps) &&
            read_slew({folder, "/slew_code.dat"}, {folder, "/slew.dat"}, blocks);
   endfunction
 
@@ -121,22 +122,32 @@ package block_pkg;
     return 1;
   endfunction
 
-  // Input pins against the sources: a header, then input_gain and its value
-  function automatic bit read_input(input string path, ref blocks_t blocks);
+  // One named value of a block run: a header, then the name and a value from low to high
+  function automatic bit read_value(input string path, input string expected, input real low, input real high,
+                                    output real value);
     /* verilator no_inline_task */
     int handle, fields;
     string line, name;
-    real value;
 
+    value = 0.0;
     if (!open_past_header(path, handle)) return 0;
     fields = 0;
     if ($fgets(line, handle) != 0) fields = $sscanf(line, "%s %f", name, value);
     $fclose(handle);
-    if (fields != 2 || name != "input_gain" || !(value > 0.5 && value <= 1.0)) begin
-      $display("blocks: %s holds no input gain between 0.5 and 1", path);
+    if (fields != 2 || name != expected || !(value >= low && value <= high)) begin
+      $display("blocks: %s holds no %s from %g to %g", path, expected, low, high);
       return 0;
     end
-    blocks.input_gain = value;
+    return 1;
+  endfunction
+
+  // Trim code of a block run
+  function automatic bit read_code(input string path, output int code);
+    /* verilator no_inline_task */
+    real value;
+    code = -1;
+    if (!read_value(path, "code", 0.0, Codes - 1, value) || value != $floor(value)) return 0;
+    code = int'(value);
     return 1;
   endfunction
 
@@ -226,43 +237,6 @@ package block_pkg;
       $display("blocks: %s has %0d tap values, not %0d, or no input delay", path, found, 5 * Taps);
       return 0;
     end
-    return 1;
-  endfunction
-
-  // Trim code of a block run: a header, then code and its value
-  function automatic bit read_code(input string path, output int code);
-    /* verilator no_inline_task */
-    int handle, fields;
-    string line, name;
-
-    code = -1;
-    if (!open_past_header(path, handle)) return 0;
-    fields = 0;
-    if ($fgets(line, handle) != 0) fields = $sscanf(line, "%s %d", name, code);
-    $fclose(handle);
-    if (fields != 2 || name != "code" || code < 0 || code >= Codes) begin
-      $display("blocks: %s holds no trim code from 0 to %0d", path, Codes - 1);
-      return 0;
-    end
-    return 1;
-  endfunction
-
-  // Sampling instant of a comparator after the clock pin: a header, then aperture_ps and its value
-  function automatic bit read_aperture(input string path, ref blocks_t blocks);
-    /* verilator no_inline_task */
-    int handle, fields;
-    string line, name;
-    real value;
-
-    if (!open_past_header(path, handle)) return 0;
-    fields = 0;
-    if ($fgets(line, handle) != 0) fields = $sscanf(line, "%s %f", name, value);
-    $fclose(handle);
-    if (fields != 2 || name != "aperture_ps" || !(value > 0.0 && value < 1000.0)) begin
-      $display("blocks: %s holds no sampling instant between 0 and 1000 ps", path);
-      return 0;
-    end
-    blocks.aperture_ps = value;
     return 1;
   endfunction
 

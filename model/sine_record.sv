@@ -9,7 +9,7 @@ module sine_record;
 
   real vinp = 1.0, vinn = 1.0;
   logic [3:0] trim;
-  logic clk = 0, rst_n = 0;
+  logic clk, rst_n = 0;
   logic [5:0] code;
   logic ovf, unf;
 
@@ -41,17 +41,9 @@ module sine_record;
     end
   end
 
-  // Clock at 200 MHz, rising at 1.225 ns, reset for the first 9 ns
-  initial begin
-    #1225;
-    forever begin
-      clk = 1;
-      #2500;
-      clk = 0;
-      #2500;
-    end
-  end
+  sample_clock clock (.clk(clk));
 
+  // Reset for the first 9 ns
   initial #9000 rst_n = 1;
 
   // Trace the source and the model's latch inputs every 10 ps for the first 30 ns, with +trace=FILE

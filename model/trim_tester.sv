@@ -12,7 +12,7 @@ module trim_tester;
 
   real vinp = 1.0, vinn = 1.0;
   logic [3:0] trim = 4'd8;
-  logic clk = 0, rst_n = 0;
+  logic clk, rst_n = 0;
   logic [5:0] code;
   logic ovf, unf;
 
@@ -22,16 +22,7 @@ module trim_tester;
 
   safefold_model dut (.*);
 
-  // Clock at 200 MHz
-  initial begin
-    #1225;
-    forever begin
-      clk = 1;
-      #2500;
-      clk = 0;
-      #2500;
-    end
-  end
+  sample_clock clock (.clk(clk));
 
   initial begin
     target = 1.0;

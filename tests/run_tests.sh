@@ -23,6 +23,7 @@ run tests/meas/trim_procedure.sh
 run tests/meas/sndr.sh
 run tests/tools/plot_datasheet.sh
 run tests/flow/routed_spice.sh
+run tests/model/trim_tester.sh
 run scripts/encoder_bench.sh
 
 mkdir -p build/tests
