@@ -7,7 +7,7 @@ severity, the fix that went into the plan, and the test or run that would show
 the fault if it came back. Findings DR-1 to DR-10 come from that review. The
 findings marked N were met while the first cut was built and simulated, and
 they are listed here with the same columns. Figures are from schematic runs,
-except in the last section, which covers the drawn fine core and its extraction.
+except in the sections on the drawn fine core and its extraction and on the model.
 
 Review of the plan
 ------------------
@@ -415,3 +415,68 @@ extraction. The findings of the drawn block:
      - None needed; kept as a planted fault.
      - Fault ``quad_drain_wrong_output`` in ``signoff/fine_core.toml``, caught
        by LVS.
+
+
+The model and the encoder's route
+---------------------------------
+
+The real-number model was checked against the transistors on the beat test,
+on full scale at the nine trim points and, block by block, against a transient
+of the transistor front end at full slope. The encoder went through the stock
+OpenROAD flow at the slow and fast corners. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M-1
+     - The model's full scale read 0.4% below the transistors'. The midpoint
+       follower's sense resistors load the 50 ohm sources (the pins see 0.995
+       of the source), and the ladder midpoint sits 5 to 15 mV below the input
+       common mode, which moves the end crossings.
+     - serious
+     - The ladder block run measures the input gain, and the fine core's block
+       run sits on the real ladder taps of the picked code.
+     - Row ``model_full_scale`` (DR-10, within 0.2% at the nine points).
+   * - M-2
+     - The model's beat error was 0.40 LSB from the transistors' at
+       slow_cold. The front end's crossing delays vary by up to 40 ps with
+       position and direction at full slope, and the comparators sample 160
+       to 290 ps after the clock pin, so the model sampled other points of the
+       sine.
+     - serious
+     - Each crossing's delay is calibrated against a transient block run of
+       the front end at the beat test's slope, and the model samples at the
+       instant that a block run of the latch measures.
+     - Row ``model_agreement`` at every corner.
+   * - M-3
+     - Between the peaks the model's error is smaller than the transistors':
+       the beat fit's rms error is 0.38 to 0.48 LSB against 0.53 to 0.57 LSB,
+       so its SNDR may read about 1 to 2 dB high.
+     - moderate
+     - Not fixed; the datasheet says so beside the SNDR figure.
+     - The beat bench prints the fit's rms error of both records.
+   * - M-4
+     - The encoder missed setup by 7.08 ns at ss_n40C_1v60: a 16-bit popcount
+       is five full adders deep, about 1 ns each there.
+     - serious
+     - The edge of the corrected ring word is decoded directly and the three
+       regions are clamped in parallel. Two flipped bits beside the edge now
+       give an error over 2 LSB in 29 of 277 cases, against 2 with the
+       popcount; no bench case meets it.
+     - Rows ``setup_slack``, ``hold_slack`` and ``flow_violations``; the
+       encoder bench; the beat rows.
+   * - M-5
+     - A ladder segment drawn at the next narrower width moved the model's
+       SNDR only to 33.7 dB while its crossings were placed ratiometrically.
+     - moderate
+     - The fine core's block run on the real taps (M-1); the SNDR now falls to
+       24 to 27 dB.
+     - Fault ``ladder_taps_crossed``, caught by row ``sndr`` (21 to 27 dB);
+       the segment-width fault was caught too (24 to 27 dB) in the run of
+       56af5d2 and left out of the sign-off for its CPU time.

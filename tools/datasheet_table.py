@@ -24,6 +24,11 @@ SOURCES = {
     "fine_core_slew": "extracted fine core",
 }
 DEFAULT_SOURCE = "extracted fine core, other blocks schematic"
+# rows that set the model against the transistors
+ROW_SOURCES = {
+    "model_agreement": "model against transistors",
+    "model_full_scale": "model against transistors",
+}
 
 
 def rows_of(path):
@@ -63,6 +68,8 @@ def main():
     missing = []
     for row in rows:
         bench = row["figure"].split(".")[0]
+        source = ROW_SOURCES.get(row["name"], SOURCES.get(bench, DEFAULT_SOURCE))
+        about = row["about"].replace("|", "\\|")
         found = values.get(row["name"], [])
         limit = " to ".join(number(row[key]) for key in ("min", "max") if key in row)
         if "min" in row and "max" not in row:
@@ -71,8 +78,8 @@ def main():
             limit = "at most " + number(row["max"])
         if not found:
             missing.append(row["name"])
-            lines.append(f"| {row['about']} | | | | {row.get('unit', '')} | {limit or 'printed'} | {bench} | "
-                         f"{SOURCES.get(bench, DEFAULT_SOURCE)} | not measured |")
+            lines.append(f"| {about} | | | | {row.get('unit', '')} | {limit or 'printed'} | {bench} | {source} | "
+                         "not measured |")
             continue
         numbers = [value for _, value in found]
         typical = [value for where, value in found if where.startswith("tt") and "vdd=1.62" not in where
@@ -88,9 +95,8 @@ def main():
             status = "missed, out of reach after three attempts"
         else:
             status = "missed"
-        lines.append(f"| {row['about']} | {number(low)} | {number(typical[0]) if typical else ''} | "
-                     f"{number(high)} | {row.get('unit', '')} | {limit or 'printed'} | {bench} | "
-                     f"{SOURCES.get(bench, DEFAULT_SOURCE)} | {status} |")
+        lines.append(f"| {about} | {number(low)} | {number(typical[0]) if typical else ''} | "
+                     f"{number(high)} | {row.get('unit', '')} | {limit or 'printed'} | {bench} | {source} | {status} |")
     if missing:
         print(f"datasheet_table: no value in the run for {', '.join(missing)}")
 

@@ -36,7 +36,7 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `.ci/run` of commit `6ce44cc` in a clean clone with an empty HOME on 2026-12-20: `signoff run signoff/fine_core.toml` ended in SIGNOFF PASS and `signoff run signoff/safefold.toml` in SIGNOFF OPEN, with all three planted faults caught and the tests 5 passed, 0 failed. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The Source column says what the bench simulates: the extracted fine core alone, the extracted fine core with the other blocks on the schematic (signoff calls these rows "on the schematic", because those blocks are not drawn), or the schematic alone. Rows after trim run at the code that the trim procedure picked at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot.
+The figures below come from one `.ci/run` of commit `56af5d2` in a clean clone with an empty HOME on 2026-12-20: `signoff run signoff/fine_core.toml` ended in SIGNOFF PASS and `signoff run signoff/safefold.toml` in SIGNOFF OPEN, with all planted faults caught and the tests 8 passed, 0 failed. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The Source column says what the bench simulates: the extracted fine core alone, the extracted fine core with the other blocks on the schematic (signoff calls these rows "on the schematic", because those blocks are not drawn), the schematic alone, the routed encoder, or the model. The trim code is picked by the procedure on the model at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot, the same codes as the procedure on the transistors. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, its bench and its source, and the main curves.
 
 The drawn fine core (`signoff/fine_core.toml`):
 
@@ -60,68 +60,74 @@ The macro (`signoff/safefold.toml`):
 | missing_codes | 0 | 0 | all | extracted fine core, rest schematic | met |
 | monotonic | 0 reversals | 0 | all | extracted fine core, rest schematic | met |
 | no_missing_code_yield | 0.95 of 40 | 1.0 (40 of 40, latch offsets included) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error | 1.5 LSB | 1.406 (0.924 at tt, 1.127 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error_stretch (printed) | 1.0 LSB | 1.406 | slow_cold | extracted fine core, rest schematic | stretch, missed |
-| model_agreement | 0.3 LSB | not measured, no model | | | open |
-| full_scale | +-2% | -1.279 (0.733 the other way) | slow_cold, 1.62 V | extracted fine core, rest schematic | met |
+| beat_error | 1.5 LSB | 1.433 (0.924 at tt, 1.127 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
+| beat_error_stretch (printed) | 1.0 LSB | 1.433 | slow_cold | extracted fine core, rest schematic | stretch, missed |
+| model_agreement | 0.3 LSB | 0.139 (model 0.988 against 1.127; 0.036 at tt, 0.107 at slow_cold) | fast_hot | model against transistors | met |
+| full_scale | +-2% | -1.279 (0.717 the other way) | slow_cold, 1.62 V | extracted fine core, rest schematic | met |
 | full_scale_untrimmed (printed) | | -14.5% to +13.4% | | extracted fine core, rest schematic | stretch |
 | full_scale_drift (printed) | | 4.4% to 6.2% | | extracted fine core, rest schematic | stretch |
 | trim_offset | 0.25 LSB | 0.0001 | all | extracted fine core, rest schematic | met |
-| sndr | 33 dB | not measured, no model | | | open |
-| power | 18 mW | 17.53 | tt | extracted fine core, rest schematic, Yosys gates | met |
+| sndr | 33 dB | 33.41 (34.02 at tt, 33.77 at slow_cold) | fast_hot | model | met |
+| sndr_stretch (printed) | 35 dB | 33.41 | fast_hot | model | stretch, missed |
+| power | 18 mW | 17.55 | tt | extracted fine core, rest schematic, routed encoder | met |
 | tail_headroom | 0 mV | 6.9 | slow_cold | extracted fine core (replicas), rest schematic | met |
 | follower_headroom | 0 mV | 126.6 | slow_cold | extracted fine core, rest schematic | met |
-| logic_bench | 0 failures | 0 (2 listed misses) | | RTL | met |
+| logic_bench | 0 failures | 0 (2 listed misses) | | RTL, model front end | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL | met |
-| flow_violations, setup_slack, hold_slack | | not measured, no flow | | | open |
+| flow_violations | 0 | 0 | | routed encoder | met |
+| setup_slack | 0 ns | 1.478 (ss_n40C_1v60) | slow | routed encoder | met |
+| hold_slack | 0 ns | 0.338 (ff_n40C_1v95) | fast | routed encoder | met |
 
 The project's own rows cover findings of the design review (see `doc/design_review.rst`) and the plan's budgets. Rows marked out of reach carry three recorded attempts in `doc/attempts/`.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| end_crossings (p = -8 to 72) | 0.5 LSB | 4.41 (0.73 at best) | fast_hot | extracted fine core | open |
+| end_crossings (p = -8 to 72) | 0.5 LSB | 4.41 (0.73 at best) | fast_hot | extracted fine core | open, three attempts |
 | fold_polarity | 0 | 0 | all | extracted fine core | met |
 | folder_gain | 0.7 | 0.230 (0.724 at slow_cold) | fast_hot | extracted fine core, schematic preamps | open, out of reach |
 | folder_gain_hot | 0.35 | 0.230 | fast_hot | extracted fine core, schematic preamps | open, out of reach |
-| folder_tau | 220 ps | 353 (322 at best) | fast_hot | extracted fine core, schematic preamps | open |
+| folder_tau | 220 ps | 353 (322 at best) | fast_hot | extracted fine core, schematic preamps | open, out of reach |
 | tap_skew | 10 ps | 23.6 (20.6 at best) | fast_hot | extracted fine core, schematic preamps | open |
 | mid_tracking | 20 mV | 10.7 | slow_cold | extracted fine core, rest schematic | met |
 | cascode_headroom | 50 mV | 159.8 | slow_cold | extracted fine core (replicas), rest schematic | met |
 | source_headroom | 50 mV | 575.2 | slow_cold | extracted fine core (replicas), rest schematic | met |
 | trim_headroom | 50 mV | 58.1 | slow_cold | extracted fine core, rest schematic | met |
 | ladder_supply | 0.5% | 0.78 | slow_cold | schematic | open, out of reach |
+| model_full_scale (DR-10) | +-0.2% | -0.031 (0.015 the other way) | slow_cold, 1.62 V | model against transistors | met |
 | comparator_decisions | 0 | 0 | all | schematic | met |
 | coarse_thresholds | 6 LSB | 1.20 | fast_hot | schematic | met |
 | slew_offset | +-0.2 LSB | -0.13 | tt | extracted fine core, schematic bias | met |
 
-The extraction's wiring raised the folder time constant from 318 to 397 ps at tt and the beat error to 1.50 LSB, so the fold tails were made 22% stronger, which brought the time constant to 341 ps at tt and the beat error back within its row (`doc/failures.md`). The tap skew on the extraction is listed as a layout finding (L-2 in `doc/design_review.rst`): series lengths that meet its row were tried and raised the beat error at slow_cold to 1.48 LSB or more, so they were not adopted.
+Planted faults, each a patch applied to a copy: `encoder_bubble_neighbours` (caught by logic_bench, 13,228 failures), `preamp_load_length` (comparator_decisions, 12 wrong decisions), `ladder_taps_crossed` (sndr, 21.2 to 26.9 dB on the model) and, in the fine core's configuration, `quad_drain_wrong_output` (LVS).
 
-Seconds of each bench in the macro's run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (794 s of spec on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include their trim procedure. The benches add up to about 5,000 CPU seconds; with the layout build (about 90 s), the fine core's DRC, LVS and extraction checks (about 250 s), its DNL row (7 s), the macro's extraction match and the three planted faults (about 550 s), the whole of CI took about 22 minutes on 8 cores and about 6,000 CPU seconds.
+Seconds of each bench in the macro's run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (1,060 s of spec on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include the trim procedure on the model and the model's block runs. The benches add up to about 7,000 CPU seconds. With the build (the OpenROAD flow about 200 s on 2 threads, the layout about 90 s, the Verilator builds), the fine core's DRC, LVS, extraction and DNL row (about 300 s) and the four planted faults (about 1,100 s, with a second ladder fault that was then dropped from the sign-off to save about 300 s), the whole of CI took 30 minutes on 8 cores and 8,885 CPU seconds of user time.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| beat | 3 | 1796 |
-| convert | 3 | 1487 |
-| untrimmed | 40 | 520 |
-| power | 1 | 385 |
-| comparator_tb | 3 | 315 |
-| comparator_coarse_tb | 3 | 191 |
-| trim | 9 | 162 |
-| transfer | 3 | 67 |
-| folder_pole | 3 | 31 |
-| fine_core_slew | 1 | 30 |
-| headroom | 3 | 23 |
-| fine_core_dc | 3 | 5 (7 in the fine core's own run) |
-| trim_supply | 3 | 2 |
+| beat | 3 | 2568 |
+| convert | 3 | 1789 |
+| untrimmed | 40 | 617 |
+| power | 1 | 487 |
+| comparator_tb | 3 | 481 |
+| sndr | 3 | 406 |
+| trim | 9 | 281 |
+| comparator_coarse_tb | 3 | 209 |
+| transfer | 3 | 55 |
+| fine_core_slew | 1 | 34 |
+| folder_pole | 3 | 30 |
+| headroom | 3 | 24 |
+| fine_core_dc | 3 | 6 (13 in the fine core's own run) |
+| trim_supply | 3 | 3 |
+| flow | 1 | 3 (judging the route that `make build` made) |
 | encoder_bench | 1 | under 1, with its build already made by the tests |
 
 ![The 16 fine latch inputs against input position at the three corners](doc/plots/fine_latch_inputs.png)
 
-The plot shows the 16 fine latch inputs of the transfer runs of that sign-off (`tools/plot_latch_inputs.py` on its `build/signoff/safefold/spec`). The folds reach about 380 mV at slow_cold, 220 mV at tt and 110 mV at fast_hot, against 150, 75 and 22 mV in the first cut.
+The plot shows the 16 fine latch inputs of the transfer runs of the clean-clone run of commit 6ce44cc (`tools/plot_latch_inputs.py` on its `build/signoff/safefold/spec`); the fine core has not changed since. The folds reach about 380 mV at slow_cold, 220 mV at tt and 110 mV at fast_hot, against 150, 75 and 22 mV in the first cut.
 
 ## Status
 
-This cut converts at every corner and meets every row of the specification that has a transistor bench, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, full scale with the picked code, trim offset, power, headroom and the logic rows. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met or not built is listed with its reason in `signoff/pending`, which `signoff run` prints. The open points are the folder's own budget rows (gain at tt and fast_hot and the fast_hot floor, which three recorded attempts show out of reach with this topology; the time constant; the end crossings beyond the range at fast_hot), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, the ladder current's supply sensitivity (out of reach after three attempts), the misses at the crossed corners (`doc/crossed_corners.md`, run with the extracted fine core), and the parts not built yet: the real-number model and the SNDR bench, the encoder's OpenROAD flow and the model fault.
+This cut converts at every corner and meets every row of the specification's table, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, the model's agreement with the transistors, full scale with the model's pick, trim offset, SNDR on the model, power with the routed encoder, headroom, and the encoder's bench, reset test, route and slack. The stretch rows (beat error of 1.0 LSB, SNDR of 35 dB) are missed. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met stands with its reason in `signoff/pending`, which `signoff run` prints: the folder's own budget rows (gain at tt and fast_hot, the fast_hot floor and the time constant, which three recorded attempts show out of reach with this topology), the ladder current's supply sensitivity (out of reach), the end crossings beyond the range at fast_hot (three recorded attempts; the third meets the row on the schematic only by trimming two corners against each other, and was not adopted), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, and the misses at the crossed corners (`doc/crossed_corners.md`). The model's rms error in the beat test is 0.1 to 0.15 LSB below the transistors', so its SNDR may read 1 to 2 dB high (M-3 in `doc/design_review.rst`).
 
 ## Fine core layout
 
@@ -148,7 +154,7 @@ The pins of the fine core are `vdd`, `vss` and `vbn` and the inputs `vinp`, `vin
 
 ## Commands
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module, for the layout plot), Verilator, Icarus Verilog, Yosys and the `signoff` command. `signoff` is the project's sign-off tool. It is not part of this repository and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module, for the layout plot), Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with matplotlib and numpy (for the datasheet's plots), and the `signoff` command. `signoff` is the project's sign-off tool. It is not part of this repository and must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 Build everything from source, pick the trim code and convert a 115% test tone at the typical corner:
 
@@ -162,7 +168,7 @@ Run the tests and the whole sign-off, first of the drawn fine core and then of t
 make test
 ```
 
-`make build` netlists the xschem schematics, compiles the measurements, the co-simulation library and the encoder's gate netlist, and draws and extracts the fine core (`make layout`). `signoff run signoff/fine_core.toml` judges the fine core alone: DRC, LVS, its extraction and its DNL row. `$PYTHON_EXE tools/plot_layout.py` redraws `doc/plots/fine_core_layout.png` from the GDS. `make test-measures` and `make encoder-bench` run the short tests on their own. To simulate one bench at one corner, use `signoff sim signoff/safefold.toml BENCH --corner tt`.
+`make build` netlists the xschem schematics, compiles the measurements, the model's benches (`make model`), the co-simulation library and the encoder's gate netlist, routes the encoder through the stock OpenROAD flow (`make flow`, `scripts/flow.sh`; `bash scripts/flow.sh --report` judges the last route again) and writes its routed netlist as kit cells, and draws and extracts the fine core (`make layout`). `signoff run signoff/fine_core.toml` judges the fine core alone: DRC, LVS, its extraction and its DNL row. `$PYTHON_EXE tools/plot_layout.py` redraws `doc/plots/fine_core_layout.png` from the GDS. `python3 tools/plot_datasheet.py build/signoff/safefold/spec` redraws the datasheet's plots from a sign-off run, and `python3 tools/datasheet_table.py build/signoff/safefold/spec "RUN"` rewrites its table. `make test-measures` and `make encoder-bench` run the short tests on their own. To simulate one bench at one corner, use `signoff sim signoff/safefold.toml BENCH --corner tt`.
 
 Two longer runs are kept out of CI and recorded in `doc/`. `make crossed-corners` runs the block benches at the crossings that the operating ranges allow (ss at -20 C and 1.62 V with res low, ff at 85 C and 1.62 V with res high, sf and fs, tt with res high and res low) and the untrimmed yield at ss, -20 C, res low, through `corners/crossed.toml`, and writes `doc/crossed_corners.md`. `make folder-mismatch` runs the fine core over 40 mismatch samples at slow_cold and writes each crossing's sigma to `doc/folder_mismatch.md`.
 

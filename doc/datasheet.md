@@ -13,11 +13,11 @@ safefold-adc is a 6-bit, 200 MS/s folding-and-interpolating analog-to-digital co
 | trim0 to trim3 | input | vdd logic | full-scale trim code, binary, trim3 the MSB; code 8 is nominal |
 | clk | input | vdd logic | 200 MHz sampling clock; the rising edge is the sampling instant |
 | rst_n | input | vdd logic | active-low reset of the encoder; every output is 0 while it is low |
-| code0 to code5 | output | vdd logic | registered binary code, code5 the MSB |
+| code0 to code5 | output | vdd logic | registered binary code, code5 the MSB, valid 1.5 clock cycles after its sample |
 | ovf | output | vdd logic | input above full scale; code reads 63 |
 | unf | output | vdd logic | input below full scale; code reads 0 |
 
-The code of the sample taken at a rising clock edge is registered on a falling clock edge and can be read on the following rising edge (see the README for the latency in cycles). Load each output with no more than 20 fF.
+The code of the sample taken at a rising clock edge is registered on the falling edge one and a half cycles later (7.5 ns at 200 MHz), so read it on the rising edge after that. Load each output with no more than 20 fF.
 
 ## Operating conditions
 
@@ -38,6 +38,49 @@ The limits are held at three corners: tt (typical process, 1.8 V, 27 C), slow_co
 Every figure names the bench that measured it and what that bench simulates: transistors with the fine core (four folders and the interpolation ring) extracted from its layout and the other analog blocks on their schematics, the schematic alone, the routed encoder, or the real-number model with parameters from block runs at the same corner.
 
 <!-- table start: written by tools/datasheet_table.py, do not edit by hand -->
+Figures from the clean-clone run of .ci/run on commit 56af5d2 on 2026-12-20. Min, typ and max are over the corners and supplies at which the row runs; typ is the value at tt (27 C and 1.8 V where the row has supply points).
+
+| Parameter | Min | Typ | Max | Unit | Limit | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Conversion at typical: samples off by over 2 LSB or with a wrong flag, transistors | 0 | 0 | 0 |  | at most 0 | convert | extracted fine core, other blocks schematic | met |
+| Conversion at every corner: samples off by over 2 LSB or with a wrong flag, transistors | 0 | 0 | 0 |  | at most 0 | convert | extracted fine core, other blocks schematic | met |
+| Worst \|DNL\| after trim, DC transfer of the whole analog path, transistors | 0.104 | 0.104 | 0.12 | LSB | at most 0.5 | transfer | extracted fine core, other blocks schematic | met |
+| Worst \|INL\| after trim, DC transfer of the whole analog path, transistors | 0.341 | 0.408 | 0.408 | LSB | at most 0.75 | transfer | extracted fine core, other blocks schematic | met |
+| Missing codes after trim, transistors | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
+| Code reversals in the DC transfer after trim, transistors | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
+| Share of 40 mismatch samples with no missing code, 1.62 V, slow, -20 C, before trim, transistors | 1 |  | 1 |  | at least 0.95 | untrimmed | extracted fine core, other blocks schematic | met |
+| Beat test peak error, 96.875 MHz at 96% of full scale, 70 cycles at 200 MS/s, after gain, offset and delay fit, transistors | 0.924 | 0.924 | 1.433 | LSB | at most 1.5 | beat | extracted fine core, other blocks schematic | met |
+| Beat test peak error, stretch, transistors | 0.924 | 0.924 | 1.433 | LSB | at most 1 | beat | extracted fine core, other blocks schematic | stretch, missed |
+| Model against transistors on the beat test peak error | 0.036 | 0.036 | 0.139 | LSB | at most 0.3 | beat | model against transistors | met |
+| Full scale against 1.00 V with the code the procedure picks at 27 C, each process corner and supply, transistors | -1.279 | -0.714 | 0.717 | % | -2 to 2 | trim | extracted fine core, other blocks schematic | met |
+| Full scale against 1.00 V before trim (printed), transistors | -14.474 | -0.714 | 13.445 | % | printed | trim | extracted fine core, other blocks schematic | printed |
+| Full-scale drift from 27 C to -20 C and 85 C with the 27 C code (printed), transistors | 4.447 | 4.802 | 6.2 | % | printed | trim | extracted fine core, other blocks schematic | printed |
+| Mid-scale offset moved by the trim between codes 0 and 15 at 27 C and 1.8 V, each process corner, transistors | 1.07e-06 | 1.07e-06 | 8.97e-05 | LSB | at most 0.25 | trim | extracted fine core, other blocks schematic | met |
+| SNDR at 98.388671875 MHz, coherent 4096-point record, model with block parameters of the same corner | 33.406 | 34.02 | 34.02 | dB | at least 33 | sndr | model | met |
+| SNDR, stretch, model | 33.406 | 34.02 | 34.02 | dB | at least 35 | sndr | model | stretch, missed |
+| Power of the analog path and the encoder together, transistors | 17.546 | 17.546 | 17.546 | mW | at most 18 | power | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the folder tails over the input range, transistors | 6.859 |  | 6.859 | mV | at least 0 | headroom | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the midpoint follower over the input range, transistors | 126.6 |  | 126.6 | mV | at least 0 | headroom | extracted fine core, other blocks schematic | met |
+| Failures of the self-checking encoder bench around the model | 0 | 0 | 0 |  | at most 0 | encoder_bench | RTL | met |
+| Unknown encoder outputs after reset in Icarus | 0 | 0 | 0 |  | at most 0 | encoder_bench | RTL | met |
+| Routing and DRC violations of the encoder through the stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | flow | routed encoder | met |
+| Worst setup slack of the routed encoder, slow and fast corners, 5% derate | 1.478 | 1.478 | 1.478 | ns | at least 0 | flow | routed encoder | met |
+| Worst hold slack of the routed encoder, slow and fast corners, 5% derate | 0.338 | 0.338 | 0.338 | ns | at least 0 | flow | routed encoder | met |
+| Worst crossing from p = -8 to 72 against the line through the interior ones, fine core with dummy folds (DR-1, FC-2), extracted fine core | 0.734 | 2.036 | 4.412 | LSB | at most 0.5 | fine_core_dc | extracted fine core | missed |
+| Interpolated signals with the wrong sign between crossings, extracted fine core | 0 | 0 | 0 |  | at most 0 | fine_core_dc | extracted fine core | met |
+| Least folder gain at a crossing with its real load (DR-3 budget), extracted fine core | 0.23 | 0.452 | 0.724 |  | at least 0.7 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
+| Largest folder time constant with its real load (DR-3 budget), extracted fine core | 321.692 | 340.647 | 353.318 | ps | at most 220 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
+| Largest \|mid - input common mode\| over a 110% input at codes 8 and 15 (DR-2), extracted fine core with the schematic follower | 5.721 | 5.721 | 10.746 | mV | at most 20 | headroom | extracted fine core, other blocks schematic | met |
+| Wrong decisions of a fine comparator at 2, 20 and 200 mV, schematic | 0 | 0 | 0 |  | at most 0 | comparator_tb | schematic | met |
+| Worst coarse threshold error; the decoder holds 8 LSB at A and B and about 6.5 LSB on the outer sides of C, schematic | 0.306 | 0.505 | 1.204 | LSB | at most 6 | comparator_coarse_tb | schematic | met |
+| Crossing shift of folder_a at full input slope against the even folders, from its odd quad count, extracted fine core | -0.129 | -0.129 | -0.129 | LSB | -0.2 to 0.2 | fine_core_slew | extracted fine core | met |
+| Model's full scale against the transistors' at the picked code (DR-10), extracted fine core | -0.031 | 0.008 | 0.015 | % | -0.2 to 0.2 | trim | model against transistors | met |
+| Ladder current moved from 1.62 to 1.98 V at code 8 (FC-5 budget), schematic | 0.584 | 0.662 | 0.782 | % | at most 0.5 | trim_supply | schematic | missed, out of reach after three attempts |
+| Least folder gain at a tap's crossing at fast_hot with the real preamps (RV-3), extracted fine core | 0.23 |  | 0.23 |  | at least 0.35 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
+| Spread of the phase delays at 100 MHz from the input to the 16 preamp inputs (RV-1), extracted fine core | 20.604 | 21.222 | 23.635 | ps | at most 10 | folder_pole | extracted fine core, schematic preamps | missed |
+| Least Vds minus Vdsat of the folders' common-gate devices over a 110% input at codes 8 and 15, extracted fine core | 159.816 |  | 159.816 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the folders' DC-subtracting sources over a 110% input at codes 8 and 15, extracted fine core | 575.196 |  | 575.196 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the trim source, sink and their cascodes at codes 8 and 15, schematic trim DAC with the extracted fine core | 58.116 |  | 58.116 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
 <!-- table end -->
 
 ## Main curves
@@ -72,7 +115,7 @@ Trim full scale once for each part, at 27 C and 1.8 V, with a slow input ramp an
 2. Ramp the differential input from -0.586 V to -0.375 V and from 0.375 V to 0.586 V, slowly enough that the output settles at each step (a step of 1/32 LSB per clock is ample). Note the input at which the code first reaches 1 and the input at which it first reaches 63.
 3. Compute full scale at code 8, F8 = (last edge - first edge) x 64 / 62. The ladder current is 25 fixed steps plus one step for each code, so code c gives about F8 x (25 + c) / 33. Pick the code whose predicted full scale lies nearest 1.00 V.
 4. If that code is not 8, set it, ramp the input in windows 3 LSB either side of the predicted edges, and predict every code again from a straight line through the two measured codes. Repeat until the picked code is one that you have measured, at most four ramps.
-5. Program the picked code. It holds full scale within 2% from 1.62 to 1.98 V at 27 C. Full scale drifts by about 3 to 4% from 27 C to -20 C and by 4 to 6% to 85 C, which the code does not correct.
+5. Program the picked code. It holds full scale within 2% from 1.62 to 1.98 V at 27 C (-1.3% to +0.7% over the corners). Full scale falls by 3.2 to 3.8% from 27 C to -20 C and rises by 4.4 to 6.2% to 85 C, which the code does not correct.
 
 The sign-off runs this sequence on the real-number model (`model/trim_tester.sv`), and checks the model's pick against the same sequence on the transistors' own ramps (`meas/trim_procedure.sv`).
 
@@ -91,7 +134,7 @@ The sign-off runs this sequence on the real-number model (`model/trim_tester.sv`
 
 `scripts/model_blocks.sh` makes these runs at a given temperature and supply on the netlists of a sign-off run. A model built from one corner's runs is valid at that corner only.
 
-The model reproduces the transistors' full scale within 0.2% and the beat test's peak error within 0.3 LSB at the three corners (rows model_full_scale and model_agreement). Its error between the peaks is smaller than the transistors': the beat test's rms error after the fit is about 0.1 LSB lower on the model. Read the model's SNDR with that in mind.
+The model reproduces the transistors' full scale within 0.2% and the beat test's peak error within 0.3 LSB at the three corners (rows model_full_scale and model_agreement). Its error between the peaks is smaller than the transistors': the beat test's rms error after the fit is 0.38 to 0.48 LSB on the model against 0.53 to 0.57 LSB on the transistors. An rms error larger by that much would take about 1 to 2 dB from the SNDR, so read the model's SNDR (33.4 to 34.0 dB) with that in mind.
 
 ## Limitations
 

@@ -73,7 +73,7 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Full scale on the transistor ramp moved with the ramp.** The shared bias line carries about 100 pF of tail gates behind the bias filter, so it settles in about 1 us, and a ramp of 0.125 V/us couples into it through the tails' drains. After a fast step to 0.48 V the ladder span was 1.3% wide and took 2 us to settle. The trim windows start from an operating point close to each edge and both edges move together, so at tt and 1.62 V their full scale matched a ramp ten times slower within 0.01%.
 - **The model's record was one sample late.** Its first row was written at 5 ns instead of 0, so the beat fit found the sine inverted and 5 ns away. The rows are written at 5 ns times their index, as ngspice's wrdata does.
 - **Verilator unrolled the model into 98 MB of C++.** Every function call is inlined by default, and the fitting loops call the folder equations thousands of times. The package functions carry `verilator no_inline_task`, and the model compiles in 6 s.
-- **A planted ladder fault that the first model did not see.** One ladder segment at the kit's next narrower width (twice the resistance) moves the taps above it by 2 LSB. With the fine core's block run on ideal taps the model's SNDR at tt fell only from 35.1 to 33.7 dB, inside the 33 dB row, because the model placed the crossings ratiometrically on the faulty ladder. With the block run on the real taps of the picked code, the SNDR falls to 24 to 27 dB at the three corners (`ladder_segment_width`), and with taps 14 and 15 crossed to 21 to 27 dB (`ladder_taps_crossed`).
+- **A planted ladder fault that the first model did not see.** One ladder segment at the kit's next narrower width (twice the resistance) moves the taps above it by 2 LSB. With the fine core's block run on ideal taps the model's SNDR at tt fell only from 35.1 to 33.7 dB, inside the 33 dB row, because the model placed the crossings ratiometrically on the faulty ladder. With the block run on the real taps of the picked code, the SNDR falls to 24 to 27 dB at the three corners, and with taps 14 and 15 crossed to 21 to 27 dB. Both faults were caught in the clean-clone run of 56af5d2; the sign-off keeps the crossed taps (`ladder_taps_crossed`) and leaves the segment width out, because each fault of this row costs about 300 CPU seconds and the whole run was near its budget of 9,000.
 - **The model's beat error was 0.40 LSB from the transistors' at slow_cold.** Three causes, found by comparing the model's latch inputs with a transient run of the transistor front end at full slope: the crossing delays of the front end vary by up to 40 ps with position and direction, which three linear poles per tap do not give; the comparators sample 160 to 290 ps after the clock pin, through the clock buffer and the StrongARM's aperture, so that the model sampled other points of the sine; and at fast_hot the fine core's crossings near the ends of the range, taken on the taps of code 8, moved by about 1 LSB on the taps of code 14. The model now calibrates each crossing's delay against that transient, samples at the measured instant, and takes the fine core's crossings on the taps of the picked code. The differences became 0.04, 0.10 and 0.14 LSB (tt, slow_cold, fast_hot) in the runs that found them.
 - **The encoder missed setup by 7.08 ns at ss_n40C_1v60.** A 16-bit popcount of the corrected ring word is five full adders deep, about 1 ns each at that corner. The encoder now decodes the edge of the ring word directly (pairs of bits compared, each offset bit an OR of a few of them) and clamps the three regions it can align to in parallel; the routed netlist has 125 cells and 1.48 ns of setup slack there.
 
