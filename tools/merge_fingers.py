@@ -58,6 +58,7 @@ def main():
     groups = {}
     order = []
     others = []
+    capacitors = []
     nodes = set()
 
     # sort the devices
@@ -84,6 +85,12 @@ def main():
             group["pd"] += value(params["ps" if flipped else "pd"])
             group["ps"] += value(params["pd" if flipped else "ps"])
             nodes.update((drain, gate, source, body))
+        elif kind == "C" and (len(words) == 4 or words[4] == "$"):
+            # Magic lists the capacitors in an order that changes from run to run, which moves the
+            # simulation's roundoff, so they are written in one order, each with its two nets sorted,
+            # and without the comment that marks a floating net.
+            capacitors.append(tuple(sorted((net(words[1]), net(words[2])))) + (words[3],))
+            nodes.update((net(words[1]), net(words[2])))
         elif kind in "XCR":
             count = 4 if kind == "X" else 3
             renamed = [words[0]] + [net(word) for word in words[1:count]] + words[count:]
@@ -108,9 +115,12 @@ def main():
                          f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}\n")
         for line in others:
             handle.write(line + "\n")
+        for index, (first, second, size) in enumerate(sorted(capacitors)):
+            handle.write(f"C{index} {first} {second} {size}\n")
         handle.write(f".ends {cell}\n")
     fingers = sum(group["n"] for group in groups.values())
-    print(f"merge_fingers: {fingers} fingers into {len(order)} devices, {len(others)} other elements, to {output}")
+    print(f"merge_fingers: {fingers} fingers into {len(order)} devices, {len(capacitors)} capacitors and "
+          f"{len(others)} other elements, to {output}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,8 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 
 ## Fine core layout
 
+- **The beat rows moved between two clean-clone runs of the same design.** Magic writes the extraction's capacitors in a different order on each run. The two netlists held the same devices and capacitors, but the order moved ngspice's roundoff, and a few samples that sit close to a comparator threshold decided the other way: the transistors' peak beat error at tt was 0.924 LSB in the run of 56af5d2 and 1.257 LSB in the run of de1bd58, and the model agreement there 0.036 and 0.297 LSB. `tools/merge_fingers.py` now writes the capacitors in one sorted order, each with its two nets sorted, so that the same layout gives the same netlist and the same figures.
+
 - **Every bench six times slower on the extraction.** Magic extracts each gate finger as a transistor, so the fine core came out with about 6,400 devices where the schematic has 300, and fine_core_dc took 120 s against 10 s. `tools/merge_fingers.py` merges parallel fingers back into one multi-finger device (same finger width, so the same model bin, and the mismatch of the whole gate area) and keeps every extracted capacitance. The merged netlist gave the same crossings as signoff's own extraction to 1e-6 LSB.
 - **A top-cell label named the supply.** Copies of the folders' inner labels (xfa_tp0 and so on) placed as points in the top cell left one of them on the vdd net, and the extracted supply was called xfa_tn0. The top cell now carries no inner labels; the flattened extraction takes the children's own labels (xfa/tp0, written xfa_tp0).
 - **Replicas floating on the extraction.** The headroom replicas sensed xdut.xcore.xfa.tp0, a schematic name that the flat extraction does not have, so every operating point failed. They sense the extraction's names (xdut.xcore.xfa_tp0) now.
