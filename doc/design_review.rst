@@ -456,7 +456,7 @@ OpenROAD flow at the slow and fast corners. The findings:
      - Row ``model_agreement`` at every corner.
    * - M-3
      - Between the peaks the model's error is smaller than the transistors':
-       the beat fit's rms error is 0.38 to 0.48 LSB against 0.53 to 0.57 LSB,
+       the beat fit's rms error is 0.38 to 0.48 LSB against 0.53 to 0.58 LSB,
        so its SNDR may read about 1 to 2 dB high.
      - moderate
      - Not fixed; the datasheet says so beside the SNDR figure.
@@ -480,3 +480,17 @@ OpenROAD flow at the slow and fast corners. The findings:
      - Fault ``ladder_taps_crossed``, caught by row ``sndr`` (21 to 27 dB);
        the segment-width fault was caught too (24 to 27 dB) in the run of
        56af5d2 and left out of the sign-off for its CPU time.
+   * - M-6
+     - The transistors' peak beat error at tt was 0.924 LSB in one clean-clone
+       run and 1.257 LSB in the next, with the same design: Magic writes the
+       extraction's capacitors in a different order each run, which moves
+       ngspice's roundoff, and a few samples close to a comparator threshold
+       decide the other way. The model agreement at tt went from 0.036 to
+       0.297 LSB.
+     - serious
+     - The capacitors are written in one sorted order, so that a run
+       reproduces the last. The sensitivity itself stays: the tt agreement is
+       0.281 LSB against 0.3 in the run of 25e24d6, and the slow_cold beat
+       error 1.42 LSB against 1.5.
+     - Rows ``beat_error`` and ``model_agreement``; ``tools/merge_fingers.py``.
+

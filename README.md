@@ -36,7 +36,7 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `.ci/run` of commit `56af5d2` in a clean clone with an empty HOME on 2026-12-20: `signoff run signoff/fine_core.toml` ended in SIGNOFF PASS and `signoff run signoff/safefold.toml` in SIGNOFF OPEN, with all planted faults caught and the tests 8 passed, 0 failed. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The Source column says what the bench simulates: the extracted fine core alone, the extracted fine core with the other blocks on the schematic (signoff calls these rows "on the schematic", because those blocks are not drawn), the schematic alone, the routed encoder, or the model. The trim code is picked by the procedure on the model at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot, the same codes as the procedure on the transistors. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, its bench and its source, and the main curves.
+The figures below come from one `.ci/run` of commit `25e24d6` in a clean clone with an empty HOME on 2026-12-20: `signoff run signoff/fine_core.toml` ended in SIGNOFF PASS and `signoff run signoff/safefold.toml` in SIGNOFF OPEN, with all planted faults caught and the tests 9 passed, 0 failed. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The Source column says what the bench simulates: the extracted fine core alone, the extracted fine core with the other blocks on the schematic (signoff calls these rows "on the schematic", because those blocks are not drawn), the schematic alone, the routed encoder, or the model. The trim code is picked by the procedure on the model at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot, the same codes as the procedure on the transistors. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, its bench and its source, and the main curves.
 
 The drawn fine core (`signoff/fine_core.toml`):
 
@@ -60,9 +60,9 @@ The macro (`signoff/safefold.toml`):
 | missing_codes | 0 | 0 | all | extracted fine core, rest schematic | met |
 | monotonic | 0 reversals | 0 | all | extracted fine core, rest schematic | met |
 | no_missing_code_yield | 0.95 of 40 | 1.0 (40 of 40, latch offsets included) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error | 1.5 LSB | 1.433 (0.924 at tt, 1.127 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error_stretch (printed) | 1.0 LSB | 1.433 | slow_cold | extracted fine core, rest schematic | stretch, missed |
-| model_agreement | 0.3 LSB | 0.139 (model 0.988 against 1.127; 0.036 at tt, 0.107 at slow_cold) | fast_hot | model against transistors | met |
+| beat_error | 1.5 LSB | 1.423 (1.241 at tt, 1.127 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
+| beat_error_stretch (printed) | 1.0 LSB | 1.423 | slow_cold | extracted fine core, rest schematic | stretch, missed |
+| model_agreement | 0.3 LSB | 0.281 (model 0.960 against 1.241; 0.097 at slow_cold, 0.139 at fast_hot) | tt | model against transistors | met |
 | full_scale | +-2% | -1.279 (0.717 the other way) | slow_cold, 1.62 V | extracted fine core, rest schematic | met |
 | full_scale_untrimmed (printed) | | -14.5% to +13.4% | | extracted fine core, rest schematic | stretch |
 | full_scale_drift (printed) | | 4.4% to 6.2% | | extracted fine core, rest schematic | stretch |
@@ -100,25 +100,25 @@ The project's own rows cover findings of the design review (see `doc/design_revi
 
 Planted faults, each a patch applied to a copy: `encoder_bubble_neighbours` (caught by logic_bench, 13,228 failures), `preamp_load_length` (comparator_decisions, 12 wrong decisions), `ladder_taps_crossed` (sndr, 21.2 to 26.9 dB on the model) and, in the fine core's configuration, `quad_drain_wrong_output` (LVS).
 
-Seconds of each bench in the macro's run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (1,060 s of spec on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include the trim procedure on the model and the model's block runs. The benches add up to about 7,000 CPU seconds. With the build (the OpenROAD flow about 200 s on 2 threads, the layout about 90 s, the Verilator builds), the fine core's DRC, LVS, extraction and DNL row (about 300 s) and the four planted faults (about 1,100 s, with a second ladder fault that was then dropped from the sign-off to save about 300 s), the whole of CI took 30 minutes on 8 cores and 8,885 CPU seconds of user time.
+Seconds of each bench in the macro's run, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (1,055 s of spec on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include the trim procedure on the model and the model's block runs. The benches add up to about 6,600 CPU seconds. With the build (the OpenROAD flow about 200 s on 2 threads, the layout about 90 s, the Verilator builds), the fine core's DRC, LVS, extraction and DNL row (about 300 s) and the four planted faults (about 800 s), the whole of CI took 29 minutes on 8 cores and 7,894 CPU seconds of user time. A second ladder fault (one segment at the next narrower width, caught at 24 to 27 dB) was left out of the sign-off to save about 300 s.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| beat | 3 | 2568 |
-| convert | 3 | 1789 |
-| untrimmed | 40 | 617 |
-| power | 1 | 487 |
-| comparator_tb | 3 | 481 |
-| sndr | 3 | 406 |
-| trim | 9 | 281 |
-| comparator_coarse_tb | 3 | 209 |
-| transfer | 3 | 55 |
-| fine_core_slew | 1 | 34 |
-| folder_pole | 3 | 30 |
-| headroom | 3 | 24 |
-| fine_core_dc | 3 | 6 (13 in the fine core's own run) |
+| beat | 3 | 2394 |
+| convert | 3 | 1561 |
+| untrimmed | 40 | 588 |
+| comparator_tb | 3 | 562 |
+| power | 1 | 490 |
+| sndr | 3 | 305 |
+| trim | 9 | 301 |
+| comparator_coarse_tb | 3 | 212 |
+| transfer | 3 | 68 |
+| fine_core_slew | 1 | 50 |
+| folder_pole | 3 | 32 |
+| headroom | 3 | 21 |
+| fine_core_dc | 3 | 6 |
 | trim_supply | 3 | 3 |
-| flow | 1 | 3 (judging the route that `make build` made) |
+| flow | 1 | 2 (judging the route that `make build` made) |
 | encoder_bench | 1 | under 1, with its build already made by the tests |
 
 ![The 16 fine latch inputs against input position at the three corners](doc/plots/fine_latch_inputs.png)
@@ -127,7 +127,7 @@ The plot shows the 16 fine latch inputs of the transfer runs of the clean-clone 
 
 ## Status
 
-This cut converts at every corner and meets every row of the specification's table, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, the model's agreement with the transistors, full scale with the model's pick, trim offset, SNDR on the model, power with the routed encoder, headroom, and the encoder's bench, reset test, route and slack. The stretch rows (beat error of 1.0 LSB, SNDR of 35 dB) are missed. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met stands with its reason in `signoff/pending`, which `signoff run` prints: the folder's own budget rows (gain at tt and fast_hot, the fast_hot floor and the time constant, which three recorded attempts show out of reach with this topology), the ladder current's supply sensitivity (out of reach), the end crossings beyond the range at fast_hot (three recorded attempts; the third meets the row on the schematic only by trimming two corners against each other, and was not adopted), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, and the misses at the crossed corners (`doc/crossed_corners.md`). The model's rms error in the beat test is 0.1 to 0.15 LSB below the transistors', so its SNDR may read 1 to 2 dB high (M-3 in `doc/design_review.rst`).
+This cut converts at every corner and meets every row of the specification's table, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, the model's agreement with the transistors, full scale with the model's pick, trim offset, SNDR on the model, power with the routed encoder, headroom, and the encoder's bench, reset test, route and slack. The stretch rows (beat error of 1.0 LSB, SNDR of 35 dB) are missed. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met stands with its reason in `signoff/pending`, which `signoff run` prints: the folder's own budget rows (gain at tt and fast_hot, the fast_hot floor and the time constant, which three recorded attempts show out of reach with this topology), the ladder current's supply sensitivity (out of reach), the end crossings beyond the range at fast_hot (three recorded attempts; the third meets the row on the schematic only by trimming two corners against each other, and was not adopted), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, and the misses at the crossed corners (`doc/crossed_corners.md`). The model's rms error in the beat test is 0.1 to 0.15 LSB below the transistors', so its SNDR may read 1 to 2 dB high (M-3 in `doc/design_review.rst`), and the transistors' peak beat error moves by up to 0.33 LSB with the simulator's roundoff, so the tt agreement of 0.281 LSB has little margin (M-6).
 
 ## Fine core layout
 

@@ -38,7 +38,7 @@ The limits are held at three corners: tt (typical process, 1.8 V, 27 C), slow_co
 Every figure names the bench that measured it and what that bench simulates: transistors with the fine core (four folders and the interpolation ring) extracted from its layout and the other analog blocks on their schematics, the schematic alone, the routed encoder, or the real-number model with parameters from block runs at the same corner.
 
 <!-- table start: written by tools/datasheet_table.py, do not edit by hand -->
-Figures from the clean-clone run of .ci/run on commit 56af5d2 on 2026-12-20. Min, typ and max are over the corners and supplies at which the row runs; typ is the value at tt (27 C and 1.8 V where the row has supply points).
+Figures from the clean-clone run of .ci/run on commit 25e24d6 on 2026-12-20. Min, typ and max are over the corners and supplies at which the row runs; typ is the value at tt (27 C and 1.8 V where the row has supply points).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -49,9 +49,9 @@ Figures from the clean-clone run of .ci/run on commit 56af5d2 on 2026-12-20. Min
 | Missing codes after trim, transistors | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
 | Code reversals in the DC transfer after trim, transistors | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
 | Share of 40 mismatch samples with no missing code, 1.62 V, slow, -20 C, before trim, transistors | 1 |  | 1 |  | at least 0.95 | untrimmed | extracted fine core, other blocks schematic | met |
-| Beat test peak error, 96.875 MHz at 96% of full scale, 70 cycles at 200 MS/s, after gain, offset and delay fit, transistors | 0.924 | 0.924 | 1.433 | LSB | at most 1.5 | beat | extracted fine core, other blocks schematic | met |
-| Beat test peak error, stretch, transistors | 0.924 | 0.924 | 1.433 | LSB | at most 1 | beat | extracted fine core, other blocks schematic | stretch, missed |
-| Model against transistors on the beat test peak error | 0.036 | 0.036 | 0.139 | LSB | at most 0.3 | beat | model against transistors | met |
+| Beat test peak error, 96.875 MHz at 96% of full scale, 70 cycles at 200 MS/s, after gain, offset and delay fit, transistors | 1.127 | 1.241 | 1.423 | LSB | at most 1.5 | beat | extracted fine core, other blocks schematic | met |
+| Beat test peak error, stretch, transistors | 1.127 | 1.241 | 1.423 | LSB | at most 1 | beat | extracted fine core, other blocks schematic | stretch, missed |
+| Model against transistors on the beat test peak error | 0.097 | 0.281 | 0.281 | LSB | at most 0.3 | beat | model against transistors | met |
 | Full scale against 1.00 V with the code the procedure picks at 27 C, each process corner and supply, transistors | -1.279 | -0.714 | 0.717 | % | -2 to 2 | trim | extracted fine core, other blocks schematic | met |
 | Full scale against 1.00 V before trim (printed), transistors | -14.474 | -0.714 | 13.445 | % | printed | trim | extracted fine core, other blocks schematic | printed |
 | Full-scale drift from 27 C to -20 C and 85 C with the 27 C code (printed), transistors | 4.447 | 4.802 | 6.2 | % | printed | trim | extracted fine core, other blocks schematic | printed |
@@ -134,7 +134,7 @@ The sign-off runs this sequence on the real-number model (`model/trim_tester.sv`
 
 `scripts/model_blocks.sh` makes these runs at a given temperature and supply on the netlists of a sign-off run. A model built from one corner's runs is valid at that corner only.
 
-The model reproduces the transistors' full scale within 0.2% and the beat test's peak error within 0.3 LSB at the three corners (rows model_full_scale and model_agreement). Its error between the peaks is smaller than the transistors': the beat test's rms error after the fit is 0.38 to 0.48 LSB on the model against 0.53 to 0.57 LSB on the transistors. An rms error larger by that much would take about 1 to 2 dB from the SNDR, so read the model's SNDR (33.4 to 34.0 dB) with that in mind.
+The model reproduces the transistors' full scale within 0.2% and the beat test's peak error within 0.3 LSB at the three corners (rows model_full_scale and model_agreement). The transistors' peak error moves by up to 0.33 LSB with the simulator's roundoff, because a few samples sit close to a comparator threshold, so the agreement at tt (0.28 LSB) has little margin. Its error between the peaks is smaller than the transistors': the beat test's rms error after the fit is 0.38 to 0.48 LSB on the model against 0.53 to 0.58 LSB on the transistors. An rms error larger by that much would take about 1 to 2 dB from the SNDR, so read the model's SNDR (33.4 to 34.0 dB) with that in mind.
 
 ## Limitations
 
