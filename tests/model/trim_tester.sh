@@ -7,31 +7,7 @@ cases=build/tests/model
 passed=0
 failed=0
 
-# one figure of an output, or FAIL
-figure() {
-  sed -n "s/^$1 = \([-0-9.e+]*\)\$/\1/p" <<<"$2" | grep . || echo FAIL
-}
-
-# check a run against ranges: LABEL OUTPUT NAME LOW HIGH ...
-expect() {
-  local label=$1 output=$2 value ok=1 report=""
-  shift 2
-  while [[ $# -ge 3 ]]; do
-    value=$(figure "$1" "$output")
-    report+=" $1 = $value"
-    if [[ "$value" == FAIL ]] || ! awk -v v="$value" -v l="$2" -v h="$3" 'BEGIN { exit !(v >= l && v <= h) }'; then
-      ok=0
-    fi
-    shift 3
-  done
-  if [[ $ok == 1 ]]; then
-    echo "pass: $label:$report"
-    passed=$((passed + 1))
-  else
-    echo "FAIL: $label:$report"
-    failed=$((failed + 1))
-  fi
-}
+source "$(dirname "$0")/../lib/expect.sh"
 
 # a folder the tester must refuse
 refuse() {
