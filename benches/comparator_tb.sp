@@ -133,7 +133,9 @@ echo "preamp_bandwidth_mhz = $&preamp_bandwidth_mhz"
 echo "preamp_delay_ps = $&preamp_delay_ps"
 echo "preamp_cin_ff = $&preamp_cin_ff"
 
-tran 5p 67n
+* largest step 20 ps: the row counts decisions, and the printed edge and delay times read within
+* 5 ps of a run at 5 ps steps, in a third of the time
+tran 5p 67n 0 20p
 let supply = v(vdd)[0]
 
 * preamp bias while the latches precharge

@@ -1,7 +1,7 @@
 Conversion of a 115% sine by the whole macro
 .param code=8
 .param amplitude=0.575
-.param frequency=20.3125e6
+.param frequency=21.875e6
 .param phase_deg=0
 .param delay=0
 .include $ROOT/benches/lib/macro_tran.sp
@@ -12,8 +12,9 @@ set num_threads=1
 option klu
 save code0 code1 code2 code3 code4 code5 ovf unf
 
-* 128 judged samples after two cycles of reset and two of latency
-tran 5n 665n
+* 64 judged samples (7 input cycles) after two cycles of reset and two of latency; the row
+* counts gross errors only, so a short record serves
+tran 5n 345n
 linearize code0 code1 code2 code3 code4 code5 ovf unf
 set wr_singlescale
 set wr_vecnames

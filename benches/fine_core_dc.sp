@@ -119,7 +119,7 @@ if found eq 81
   echo "order_errors = $&reversed"
 end
 
-* leave the line and the DNL unset when a crossing is missing
+* leave the line unset when a crossing is missing
 if found eq 81
   * fit a line through the interior crossings, p = 16 to 48
   let sn = 0
@@ -149,7 +149,6 @@ if found eq 81
   * report every crossing against the line, the ends being those below 16 and above 48
   let endmax = 0
   let intmax = 0
-  let edge = vector(65) * 0
   let k = 0
   while k lt found
     let x = nominal[k]
@@ -164,15 +163,25 @@ if found eq 81
         let intmax = abs(err)
       end
     end
-    if (x ge 0) and (x le 64)
-      let edge[$&x] = crossings[k]
-    end
     let k = k + 1
   end
   echo "end_error_max_lsb = $&endmax"
   echo "interior_error_max_lsb = $&intmax"
+end
 
-  * DNL of the 64 steps between the code edges at p = 0 to 64, after an end-point line
+* DNL of the 64 steps between the code edges at p = 0 to 64, after an end-point line, when every
+* crossing in range was found; the crossings beyond the range do not take part
+let in_range = 0
+let k = 0
+while k lt found
+  if (nominal[k] ge 0) and (nominal[k] le 64)
+    let in_range = in_range + 1
+  end
+  let k = k + 1
+end
+echo "crossings_in_range = $&in_range"
+if in_range eq 65
+  let edge = by_place[8,72]
   let step = (edge[64] - edge[0]) / 64
   let dnl = 0
   let k = 0

@@ -10,7 +10,7 @@ Headroom of folder tails and midpoint follower over a 110% input
 .subckt tail_replica drain gate
 ed d 0 drain 0 1
 eg g 0 gate 0 1
-xm d g 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm d g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 .subckt cascode_replica drain gate source
 ed d 0 drain 0 1
@@ -22,65 +22,65 @@ xm d g s 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 
 ed d 0 drain 0 1
 eg g 0 gate 0 1
 es s 0 supply 0 1
-xm d g s s sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm d g s s sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
-xrt_fa_0p xdut.xcore.xfa_tp0 xdut.vbn tail_replica
-xrt_fa_0n xdut.xcore.xfa_tn0 xdut.vbn tail_replica
-xrt_fa_1p xdut.xcore.xfa_tp1 xdut.vbn tail_replica
-xrt_fa_1n xdut.xcore.xfa_tn1 xdut.vbn tail_replica
-xrt_fa_2p xdut.xcore.xfa_tp2 xdut.vbn tail_replica
-xrt_fa_2n xdut.xcore.xfa_tn2 xdut.vbn tail_replica
-xrt_fa_3p xdut.xcore.xfa_tp3 xdut.vbn tail_replica
-xrt_fa_3n xdut.xcore.xfa_tn3 xdut.vbn tail_replica
-xrt_fa_4p xdut.xcore.xfa_tp4 xdut.vbn tail_replica
-xrt_fa_4n xdut.xcore.xfa_tn4 xdut.vbn tail_replica
-xrt_fa_5p xdut.xcore.xfa_tp5 xdut.vbn tail_replica
-xrt_fa_5n xdut.xcore.xfa_tn5 xdut.vbn tail_replica
-xrt_fa_6p xdut.xcore.xfa_tp6 xdut.vbn tail_replica
-xrt_fa_6n xdut.xcore.xfa_tn6 xdut.vbn tail_replica
-xrt_fb_0p xdut.xcore.xfb_tp0 xdut.vbn tail_replica
-xrt_fb_0n xdut.xcore.xfb_tn0 xdut.vbn tail_replica
-xrt_fb_1p xdut.xcore.xfb_tp1 xdut.vbn tail_replica
-xrt_fb_1n xdut.xcore.xfb_tn1 xdut.vbn tail_replica
-xrt_fb_2p xdut.xcore.xfb_tp2 xdut.vbn tail_replica
-xrt_fb_2n xdut.xcore.xfb_tn2 xdut.vbn tail_replica
-xrt_fb_3p xdut.xcore.xfb_tp3 xdut.vbn tail_replica
-xrt_fb_3n xdut.xcore.xfb_tn3 xdut.vbn tail_replica
-xrt_fb_4p xdut.xcore.xfb_tp4 xdut.vbn tail_replica
-xrt_fb_4n xdut.xcore.xfb_tn4 xdut.vbn tail_replica
-xrt_fb_5p xdut.xcore.xfb_tp5 xdut.vbn tail_replica
-xrt_fb_5n xdut.xcore.xfb_tn5 xdut.vbn tail_replica
-xrt_fb_6p xdut.xcore.xfb_tp6 xdut.vbn tail_replica
-xrt_fb_6n xdut.xcore.xfb_tn6 xdut.vbn tail_replica
-xrt_fc_0p xdut.xcore.xfc_tp0 xdut.vbn tail_replica
-xrt_fc_0n xdut.xcore.xfc_tn0 xdut.vbn tail_replica
-xrt_fc_1p xdut.xcore.xfc_tp1 xdut.vbn tail_replica
-xrt_fc_1n xdut.xcore.xfc_tn1 xdut.vbn tail_replica
-xrt_fc_2p xdut.xcore.xfc_tp2 xdut.vbn tail_replica
-xrt_fc_2n xdut.xcore.xfc_tn2 xdut.vbn tail_replica
-xrt_fc_3p xdut.xcore.xfc_tp3 xdut.vbn tail_replica
-xrt_fc_3n xdut.xcore.xfc_tn3 xdut.vbn tail_replica
-xrt_fc_4p xdut.xcore.xfc_tp4 xdut.vbn tail_replica
-xrt_fc_4n xdut.xcore.xfc_tn4 xdut.vbn tail_replica
-xrt_fc_5p xdut.xcore.xfc_tp5 xdut.vbn tail_replica
-xrt_fc_5n xdut.xcore.xfc_tn5 xdut.vbn tail_replica
-xrt_fc_6p xdut.xcore.xfc_tp6 xdut.vbn tail_replica
-xrt_fc_6n xdut.xcore.xfc_tn6 xdut.vbn tail_replica
-xrt_fd_0p xdut.xcore.xfd_tp0 xdut.vbn tail_replica
-xrt_fd_0n xdut.xcore.xfd_tn0 xdut.vbn tail_replica
-xrt_fd_1p xdut.xcore.xfd_tp1 xdut.vbn tail_replica
-xrt_fd_1n xdut.xcore.xfd_tn1 xdut.vbn tail_replica
-xrt_fd_2p xdut.xcore.xfd_tp2 xdut.vbn tail_replica
-xrt_fd_2n xdut.xcore.xfd_tn2 xdut.vbn tail_replica
-xrt_fd_3p xdut.xcore.xfd_tp3 xdut.vbn tail_replica
-xrt_fd_3n xdut.xcore.xfd_tn3 xdut.vbn tail_replica
-xrt_fd_4p xdut.xcore.xfd_tp4 xdut.vbn tail_replica
-xrt_fd_4n xdut.xcore.xfd_tn4 xdut.vbn tail_replica
-xrt_fd_5p xdut.xcore.xfd_tp5 xdut.vbn tail_replica
-xrt_fd_5n xdut.xcore.xfd_tn5 xdut.vbn tail_replica
-xrt_fd_6p xdut.xcore.xfd_tp6 xdut.vbn tail_replica
-xrt_fd_6n xdut.xcore.xfd_tn6 xdut.vbn tail_replica
+xrt_fa_0p xdut.xcore.xfa_tp0 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_0n xdut.xcore.xfa_tn0 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_1p xdut.xcore.xfa_tp1 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_1n xdut.xcore.xfa_tn1 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_2p xdut.xcore.xfa_tp2 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_2n xdut.xcore.xfa_tn2 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_3p xdut.xcore.xfa_tp3 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_3n xdut.xcore.xfa_tn3 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_4p xdut.xcore.xfa_tp4 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_4n xdut.xcore.xfa_tn4 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_5p xdut.xcore.xfa_tp5 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_5n xdut.xcore.xfa_tn5 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_6p xdut.xcore.xfa_tp6 xdut.xcore.xfa_vbt tail_replica
+xrt_fa_6n xdut.xcore.xfa_tn6 xdut.xcore.xfa_vbt tail_replica
+xrt_fb_0p xdut.xcore.xfb_tp0 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_0n xdut.xcore.xfb_tn0 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_1p xdut.xcore.xfb_tp1 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_1n xdut.xcore.xfb_tn1 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_2p xdut.xcore.xfb_tp2 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_2n xdut.xcore.xfb_tn2 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_3p xdut.xcore.xfb_tp3 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_3n xdut.xcore.xfb_tn3 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_4p xdut.xcore.xfb_tp4 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_4n xdut.xcore.xfb_tn4 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_5p xdut.xcore.xfb_tp5 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_5n xdut.xcore.xfb_tn5 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_6p xdut.xcore.xfb_tp6 xdut.xcore.xfb_vbt tail_replica
+xrt_fb_6n xdut.xcore.xfb_tn6 xdut.xcore.xfb_vbt tail_replica
+xrt_fc_0p xdut.xcore.xfc_tp0 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_0n xdut.xcore.xfc_tn0 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_1p xdut.xcore.xfc_tp1 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_1n xdut.xcore.xfc_tn1 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_2p xdut.xcore.xfc_tp2 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_2n xdut.xcore.xfc_tn2 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_3p xdut.xcore.xfc_tp3 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_3n xdut.xcore.xfc_tn3 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_4p xdut.xcore.xfc_tp4 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_4n xdut.xcore.xfc_tn4 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_5p xdut.xcore.xfc_tp5 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_5n xdut.xcore.xfc_tn5 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_6p xdut.xcore.xfc_tp6 xdut.xcore.xfc_vbt tail_replica
+xrt_fc_6n xdut.xcore.xfc_tn6 xdut.xcore.xfc_vbt tail_replica
+xrt_fd_0p xdut.xcore.xfd_tp0 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_0n xdut.xcore.xfd_tn0 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_1p xdut.xcore.xfd_tp1 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_1n xdut.xcore.xfd_tn1 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_2p xdut.xcore.xfd_tp2 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_2n xdut.xcore.xfd_tn2 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_3p xdut.xcore.xfd_tp3 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_3n xdut.xcore.xfd_tn3 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_4p xdut.xcore.xfd_tp4 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_4n xdut.xcore.xfd_tn4 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_5p xdut.xcore.xfd_tp5 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_5n xdut.xcore.xfd_tn5 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_6p xdut.xcore.xfd_tp6 xdut.xcore.xfd_vbt tail_replica
+xrt_fd_6n xdut.xcore.xfd_tn6 xdut.xcore.xfd_vbt tail_replica
 xrc_fa_p xdut.xcore.fap xdut.xcore.xfa_vcg xdut.xcore.xfa_xp cascode_replica
 xrs_fa_p xdut.xcore.xfa_xp xdut.xcore.xfa_vbp vdd source_replica
 xrc_fa_n xdut.xcore.fan xdut.xcore.xfa_vcg xdut.xcore.xfa_xn cascode_replica
@@ -116,7 +116,7 @@ save @m.xdut.xfollow.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfollow.xmn1.msk
 foreach folder fa fb fc fd
   foreach side p n
     save @m.xrc_{$folder}_{$side}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrc_{$folder}_{$side}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vds] @m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vdsat]
+    save @m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   end
 end
 save @m.xdut.xtrim.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xtrim.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
@@ -153,7 +153,7 @@ foreach trim 8 15
       if margin lt cascode_worst
         let cascode_worst = margin
       end
-      let margin = vecmin(abs(@m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8[vdsat]))
+      let margin = vecmin(abs(@m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrs_{$folder}_{$side}.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
       if margin lt source_worst
         let source_worst = margin
       end

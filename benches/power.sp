@@ -50,7 +50,8 @@ option klu
 save vdd#branch vdd
 
 * average over ten clock cycles after three of settling
-tran 10p 65n
+* largest step 25 ps: the average moves by 0.01 mW against a run at 10 ps steps, in less than half the time
+tran 10p 65n 0 25p
 linearize vdd#branch vdd
 let supply = -mean(vdd#branch[1500,6499])
 let power = -1000 * mean(vdd#branch[1500,6499] * vdd[1500,6499])

@@ -206,14 +206,17 @@ proc folder_pair_row {prefix device width length fingers cx cy nets_x nets_y tra
     set total [expr {4 * $dummy_half + 8 * $half_x + 5 * $gap}]
     set left [expr {$cx - $total / 2.0}]
 
-    # Place dummies and halves
+    # Place dummies and halves; a single finger has its gate contact on top alone, because
+    # a lone bottom contact would leave a met1 pad under the minimum area
+    set half_options $options
+    if {$fingers == 1} {dict set half_options botc 0}
     set x [expr {$left + $dummy_half}]
     folder_dummy ${prefix}_dl $device $width $x $cy
     set x [expr {$x + $dummy_half + $gap + $half_x}]
     set halves {}
     foreach label {x1 y1 y2 x2} side {left left right right} {
         set nets [expr {[string index $label 0] eq "x" ? $nets_x : $nets_y}]
-        set half [folder_mos ${prefix}_$label $device $width $length $fingers $x $cy $options]
+        set half [folder_mos ${prefix}_$label $device $width $length $fingers $x $cy $half_options]
         lappend halves [list $half $side $nets]
         set x [expr {$x + 2 * $half_x + $gap}]
     }
@@ -274,8 +277,9 @@ proc folder_pair_row {prefix device width length fingers cx cy nets_x nets_y tra
 
 # Tail rows of one side, aligned to the centre line
 #
-# side is -1 (left) or 1 (right). Every row carries one dummy finger at each
-# end. Drains reach the vertical line at x_line, gates the vbn line at x = 0.
+# side is -1 (left) or 1 (right). A row carries one dummy finger at each end, or
+# at its first end alone when its count is odd, so that no dummy meets a drain.
+# Drains reach the vertical line at x_line, gates the vbt line at x = 0.
 proc folder_tail_block {prefix side fingers row_fingers width length y0 x_line} {
     set gap 0.47
     set row 0
@@ -284,7 +288,8 @@ proc folder_tail_block {prefix side fingers row_fingers width length y0 x_line} 
     while {$fingers > 0} {
         set count [expr {min($fingers, $row_fingers)}]
         set fingers [expr {$fingers - $count}]
-        set total [expr {$count + 2}]
+        set odd [expr {$count % 2}]
+        set total [expr {$count + 2 - $odd}]
         lassign [folder_mos_size sky130_fd_pr__nfet_01v8 $width $length $total 0] half_x half_y
         set cx [expr {$side * ($gap / 2.0 + $half_x)}]
         set cy [expr {$y0 + $half_y + $row * (2 * $half_y + $gap)}]
@@ -294,14 +299,15 @@ proc folder_tail_block {prefix side fingers row_fingers width length y0 x_line} 
         set stripes [dict get $tail stripes]
 
         # Contact the active gates, bar to the centre line
-        foreach x [lrange $pads 1 end-1] {
+        set gates [lrange $pads 1 [expr {$odd ? "end" : "end-1"}]]
+        foreach x $gates {
             layout_rect viali [expr {$x - 0.085}] [expr {$y_pad - 0.085}] [expr {$x + 0.085}] [expr {$y_pad + 0.085}]
         }
-        set active [dict replace $tail top_pads [lrange $pads 1 end-1]]
+        set active [dict replace $tail top_pads $gates]
         folder_gate_bar $active top 0.0
 
         # Tie the end fingers to the ring
-        foreach x [list [lindex $pads 0] [lindex $pads end]] {
+        foreach x [lsort -unique [list [lindex $pads 0] [lindex $pads [expr {$odd ? 0 : "end"}]]]] {
             layout_rect locali [expr {$x - 0.085}] $y_pad [expr {$x + 0.085}] [expr {$cy + $half_y}]
         }
 
@@ -312,7 +318,7 @@ proc folder_tail_block {prefix side fingers row_fingers width length y0 x_line} 
         set end [expr {$y - $width / 2.0 + 0.1}]
         for {set i 0} {$i <= $total} {incr i} {
             set x [lindex $stripes $i]
-            if {$i % 2 == 0 && $i > 0 && $i < $total} {
+            if {$i % 2 == 0 && $i > 0 && ($i < $total || $odd)} {
                 folder_via1 $x $y
                 lappend xs $x
             } else {
@@ -324,7 +330,7 @@ proc folder_tail_block {prefix side fingers row_fingers width length y0 x_line} 
         lappend straps $y
 
         # Join the rings in li
-        set inner [lindex $stripes [expr {$side < 0 ? $total : 0}]]
+        set inner [lindex $stripes [expr {$side < 0 ? $total - $odd : 0}]]
         if {$row > 0} {
             layout_rect locali [expr {$inner - 0.085}] [expr {$ring - $gap - 0.085}] \
                 [expr {$inner + 0.085}] [expr {$ring + 0.085}]
@@ -580,26 +586,27 @@ proc folder_draw {cellname kind} {
     set ::folder_instances {}
 
     # Device sizes
-    set quad_width 9.0          ;# 9 um fingers of the W=72 nf=8 quad devices
+    set quad_width 10.0         ;# 10 um fingers of the W=40 nf=4 quad devices
     set quad_length 0.15
-    set quad_metal {viasrc 40 viadrn 40}   ;# met1 on the middle 40% of each stripe to cut drain-source coupling
-    set tail_width 2.0          ;# 2 um fingers, as the bias diode
-    set tail_length 1.0
-    set tail_row_fingers 12     ;# 88 fingers fold into eight rows under a quad, the last of four
+    set quad_metal {viasrc 30 viadrn 30}   ;# met1 on the middle 30% of each stripe, just over the three tracks, to cut drain-source coupling
+    set tail_width 4.0          ;# 4 um fingers at L=0.5, as the tail bias diode MBX
+    set tail_length 0.5
+    set tail_row_fingers 22     ;# 44 fingers fold into two rows under a quad
     set cg_width 5.0            ;# MCP/MCN W=40 nf=8
     set cg_fingers 4
     set source_width 8.0        ;# MSP/MSN, 8 um fingers
     set source_length 2.0
     set load_width 5.73
-    set load_length 19.5
-    set mirror_width 2.0        ;# MBN, MBT, MBM, 2 um fingers at L=1 as the tails
+    set load_length 25.0
+    set mirror_width 2.0        ;# MBN, MBT, MBM, 2 um fingers at L=1 as the bias diode
     set mirror_length 1.0
     set mirror_fingers {8 8 4}  ;# MBN and MBT nf=16 in two rows, MBM nf=4
     set mirror_rows {2 2 1}
-    set reference_widths {8.0 4.0 4.0}   ;# MBP W=8 nf=1, MBD W=16 nf=4, MBC W=32 nf=8
-    set reference_lengths {2.0 1.0 1.0}
-    set reference_fingers {1 4 4}
-    set reference_rows {1 1 2}           ;# MBC in two rows of four
+    set reference_widths {8.0 4.0 4.0 3.9}   ;# MBP W=8 nf=1, MBD W=16 nf=4, MBC W=32 nf=8, MBB W=3.9 nf=1
+    set reference_lengths {2.0 1.0 1.0 2.0}
+    set reference_fingers {1 4 4 1}
+    set reference_rows {1 1 2 1}             ;# MBC in two rows of four
+    set reference_devices {pfet_01v8_lvt pfet_01v8 pfet_01v8 pfet_01v8_lvt}
     set follower_width 5.4      ;# MFP/MFN W=5.4 nf=1
     set replica_width 1.0       ;# MCR W=1 nf=1
     set drop_width 1.41         ;# RM, three pieces in series
@@ -608,19 +615,19 @@ proc folder_draw {cellname kind} {
     # Quads and tails of each kind
     if {$kind eq "folder"} {
         set quads 7
-        set quad_fingers {4 4 4 4 4 4 4}
-        set tail_fingers {{88 88} {88 88} {88 88} {88 88} {88 88} {88 88} {88 90}}
+        set quad_fingers {2 2 2 2 2 2 2}
+        set tail_fingers {{44 44} {44 44} {44 44} {44 44} {44 44} {44 44} {44 46}}
         set dummy_quad 6
         set last_drains {xn xp xn xp}
-        set source_fingers 8    ;# W=128 nf=16 in two halves
+        set source_fingers 12   ;# W=192 nf=24 in two halves
         set follower_gates {refp5 refn0}
     } else {
         set quads 8
-        set quad_fingers {4 4 4 4 4 4 4 2}
-        set tail_fingers {{88 88} {88 88} {88 88} {88 88} {88 88} {88 88} {88 88} {44 44}}
+        set quad_fingers {2 2 2 2 2 2 2 1}
+        set tail_fingers {{44 44} {44 44} {44 44} {44 44} {44 44} {44 44} {44 44} {22 22}}
         set dummy_quad 7
         set last_drains {xn xp xp xn}
-        set source_fingers 9    ;# W=144 nf=18 in two halves
+        set source_fingers 13   ;# W=208 nf=26 in two halves
         set follower_gates {refp6 refn0}
     }
     set sizes [dict create quad_width $quad_width quad_length $quad_length quad_fingers $quad_fingers quad_metal $quad_metal \
@@ -629,9 +636,22 @@ proc folder_draw {cellname kind} {
     # Bus positions
     set gap 0.47
     lassign [folder_mos_size sky130_fd_pr__nfet_01v8 $tail_width $tail_length [expr {$tail_row_fingers + 2}] 0] tail_half_x
-    lassign [folder_mos_size sky130_fd_pr__nfet_01v8_lvt $quad_width $quad_length 4 1] quad_half_x
+    lassign [folder_mos_size sky130_fd_pr__nfet_01v8_lvt $quad_width $quad_length [lindex $quad_fingers 0] 1] quad_half_x
     set quad_row_half [expr {$gap / 2.0 + 4 * 0.79 + 8 * $quad_half_x + 5 * $gap}]
-    set x_side [expr {max($quad_row_half, $gap / 2.0 + 2 * $tail_half_x) + 0.5}]
+    # Width of the references, followers, tail bias diode and drop resistor in their row,
+    # which must end short of the right buses
+    set bias_width [expr {3 * ($drop_width + 0.48) + 0.65}]
+    foreach width $reference_widths length $reference_lengths fingers $reference_fingers {
+        set half [lindex [folder_mos_size sky130_fd_pr__pfet_01v8 $width $length $fingers 0] 0]
+        set bias_width [expr {$bias_width + 2 * $half + 1.4}]
+    }
+    foreach width [list $follower_width $follower_width $replica_width] {
+        set half [lindex [folder_mos_size sky130_fd_pr__nfet_01v8_lvt $width 0.15 1 0] 0]
+        set bias_width [expr {$bias_width + 2 * $half + 1.8}]
+    }
+    set half [lindex [folder_mos_size sky130_fd_pr__nfet_01v8 $tail_width $tail_length 8 0] 0]
+    set bias_width [expr {$bias_width + 2 * $half + 1.8}]
+    set x_side [expr {max($quad_row_half, $gap / 2.0 + 2 * $tail_half_x, $bias_width / 2.0) + 0.5}]
     set x_start [expr {0.5 - $x_side}]
     set dummy_half [lindex [folder_mos_size sky130_fd_pr__nfet_01v8_lvt $quad_width 0.15 1 1] 0]
     set left_nets {vbn vinp vinn}
@@ -667,6 +687,7 @@ proc folder_draw {cellname kind} {
         set top [expr {max($top, [dict get $block top])}]
     }
     lappend lines(vss) $y_row
+    set y_mirror $y_row
     set y_mirror_top $top
     set risers [dict create vf [dict get $x_right xp] vbc [dict get $x_right xn]]
     set tracks [folder_channel $top {vbn vbp vf vbc} $stubs [dict create \
@@ -686,9 +707,10 @@ proc folder_draw {cellname kind} {
     set x $x_start
     set stubs {}
     set top $y_row
-    foreach name {mbp mbd mbc} nets {{vbp vbp body} {vbc vbc body} {vbc vcg body}} \
-        width $reference_widths length $reference_lengths fingers $reference_fingers rows $reference_rows {
-        set block [folder_block $name sky130_fd_pr__pfet_01v8 $width $length $fingers $rows $x $y_row $nets]
+    foreach name {mbp mbd mbc mbb} nets {{vbp vbp body} {vbc vbc body} {vbc vcg body} {vbp vbt body}} \
+        width $reference_widths length $reference_lengths fingers $reference_fingers rows $reference_rows \
+        device $reference_devices {
+        set block [folder_block $name sky130_fd_pr__$device $width $length $fingers $rows $x $y_row $nets]
         lappend stubs {*}[dict get $block stubs]
         lassign [dict get $block ring] stripes y_ring
         folder_stack [lindex $stripes 0] $y_ring
@@ -707,6 +729,17 @@ proc folder_draw {cellname kind} {
         set x [expr {[dict get $block right] + 1.8}]
         set top [expr {max($top, [dict get $block top])}]
     }
+    set block [folder_block mbx sky130_fd_pr__nfet_01v8 $tail_width $tail_length 4 1 $x $y_row {vbt vbt body}]
+    lappend stubs {*}[dict get $block stubs]
+
+    # Ground the tail bias diode's ring on the vss strap of the mirror row, which no stub crosses here
+    set x_ground [lindex [lindex [dict get $block ring] 0] 2]
+    folder_mcon $x_ground $y_row
+    layout_vwire metal1 $x_ground [expr {$y_mirror - 0.16}] [expr {$y_row + 0.16}] 0.23
+    folder_via1 $x_ground $y_mirror
+    layout_via2 $x_ground $y_mirror
+    set x [expr {[dict get $block right] + 1.8}]
+    set top [expr {max($top, [dict get $block top])}]
     set drop [folder_series_resistor rm sky130_fd_pr__res_high_po_1p41 $drop_width $drop_length $x $y_row {vf vx}]
 
     # Join the follower rings in li and down to the mirrors
@@ -714,15 +747,14 @@ proc folder_draw {cellname kind} {
     layout_rect locali [expr {$x_follower + 0.6}] [expr {$y_mirror_top - 0.085}] [expr {$x_follower + 0.77}] [expr {$y_row + 0.085}]
     lappend stubs {*}[dict get $drop stubs]
     set top [expr {max($top, [dict get $drop top])}]
-    set reach [dict create vbn [dict get $x_left vbn] vbp [dict get $x_right vbp] vf [dict get $risers vf] \
+    set reach [dict create vbt 0.0 vbp [dict get $x_right vbp] vf [dict get $risers vf] \
         vbc [dict get $risers vbc] vcg [dict get $x_left vcg] vdd [dict get $x_right vdd] \
         [lindex $follower_gates 0] [dict get $x_left [lindex $follower_gates 0]] \
         [lindex $follower_gates 1] [dict get $x_left [lindex $follower_gates 1]]]
-    dict lappend reach vbn 0.0
-    # Keep vbn on top so that the centre line meets no stub
-    set nets [list vbp vf vbc vcg vx vdd {*}$follower_gates vbn]
+    # Keep vbt on top so that the centre line meets no stub
+    set nets [list vbp vf vbc vcg vx vdd {*}$follower_gates vbt]
     set tracks [folder_channel $top $nets $stubs $reach]
-    foreach net [list vbn vcg {*}$follower_gates] {
+    foreach net [list vcg {*}$follower_gates] {
         folder_via1 [dict get $x_left $net] [dict get $tracks $net]
         lappend lines($net) [dict get $tracks $net]
     }
@@ -734,7 +766,7 @@ proc folder_draw {cellname kind} {
         layout_vwire metal1 $x [expr {$y_low - 0.16}] [expr {[dict get $tracks $net] + 0.16}] 0.23
     }
     set y_vdd_track [dict get $tracks vdd]
-    set y_vbn_low [dict get $tracks vbn]
+    set y_vbt_low [dict get $tracks vbt]
     set y_base [expr {[dict get $tracks [lindex $nets end]] + 0.9}]
 
     # Quad slices
@@ -753,20 +785,21 @@ proc folder_draw {cellname kind} {
         }
         set slice [folder_slice $k $y_base $sizes $gates $drains [lindex $tail_fingers $k] \
             $x_side $x_left $x_right lines]
-        set vbn_top [dict get $slice tail_top]
+        set vbt_top [dict get $slice tail_top]
         set y_base [expr {[dict get $slice top] + $gap}]
     }
 
-    # Bias line up the centre
-    layout_vwire metal1 0.0 [expr {$y_vbn_low - 0.16}] $vbn_top 0.3
-    folder_via1 0.0 $y_vbn_low
+    # Tail bias line up the centre
+    layout_vwire metal1 0.0 [expr {$y_vbt_low - 0.16}] $vbt_top 0.3
+    folder_via1 0.0 $y_vbt_low
+    folder_label vbt metal1 0.0 [expr {$y_vbt_low + 1.0}]
 
     # Off devices on xp and xn, folder only
     if {$kind eq "folder"} {
         set half_width [expr {($quad_row_half - $gap / 2.0) / 2.0}]
         set yc [expr {$y_base + $quad_width / 2.0 + 0.785}]
         set tracks [dict create xp [expr {$yc + 1.4}] xn [expr {$yc + 0.0}] vss [expr {$yc - 1.4}]]
-        set row [folder_pair_row off sky130_fd_pr__nfet_01v8_lvt $quad_width $quad_length 4 \
+        set row [folder_pair_row off sky130_fd_pr__nfet_01v8_lvt $quad_width $quad_length [lindex $quad_fingers 0] \
             [expr {-$gap / 2.0 - $half_width}] $yc {vss xp vss} {vss xn vss} $tracks {} $quad_metal]
         set x [expr {[dict get $row left] + $dummy_half}]
         layout_rect locali [expr {$x - 0.085}] [expr {$y_base - $gap - 0.085}] [expr {$x + 0.085}] [expr {$y_base + 0.085}]
@@ -824,7 +857,7 @@ proc folder_draw {cellname kind} {
             layout_rect locali [expr {$x_bridge - 0.085}] [expr {$y - $gap - 0.085}] [expr {$x_bridge + 0.085}] [expr {$y + 0.085}]
         }
         if {$net eq "dummy"} {
-            set dummy [folder_mos ms$index sky130_fd_pr__pfet_01v8 $source_width $source_length $source_fingers \
+            set dummy [folder_mos ms$index sky130_fd_pr__pfet_01v8_lvt $source_width $source_length $source_fingers \
                 $ms_x $cy {botc 0 viagate 0}]
             folder_body_ties $dummy 0
             folder_body_ties $dummy 1
@@ -835,7 +868,7 @@ proc folder_draw {cellname kind} {
             incr index
             continue
         }
-        set source [folder_mos ms$index sky130_fd_pr__pfet_01v8 $source_width $source_length $source_fingers \
+        set source [folder_mos ms$index sky130_fd_pr__pfet_01v8_lvt $source_width $source_length $source_fingers \
             $ms_x $cy {botc 0}]
         set x_gate [expr {$ms_x + $ms_half_x + 0.45}]
         folder_gate_bar $source top $x_gate
@@ -863,7 +896,7 @@ proc folder_draw {cellname kind} {
     # Loads beside the current sources
     set load_half_x [expr {($load_width + 0.48) + 0.325}]
     set load_half_y [expr {$load_length / 2.0 + 2.645}]
-    set load_x [expr {$ms_left - 1.0 - $load_half_x}]
+    set load_x [expr {min($ms_left, [dict get $row left]) - 1.0 - $load_half_x}]
     set load_y [expr {$y_base + 0.8 + $load_half_y}]
     set load [folder_resistor rl sky130_fd_pr__res_high_po_5p73 $load_width $load_length 2 $load_x $load_y]
     lassign [dict get $load bodies] x_outn x_outp
@@ -1591,7 +1624,7 @@ proc core_draw {cellname} {
         lassign $origin($instance) ox oy
         set width [expr {$cell eq "folder_a" ? $width_a : $width_f}]
         foreach net {vss vss vdd vdd} rail_y [list $rail_vss $rail_vss $rail_vdd $rail_vdd] place {0.3 0.5 0.7 0.9} {
-            set xs [expr {$ox + $width * $place}]
+            set xs [layout_snap [expr {$ox + $width * $place}]]   ;# on the grid, so that each via keeps its full size
             set straps $::folder_straps($cell,$net)
             set top [expr {$oy + [tcl::mathfunc::max {*}$straps]}]
             layout_vwire metal4 $xs [expr {$rail_y - $rail / 2.0}] [expr {$top + 0.5}] $stripe
@@ -1603,7 +1636,7 @@ proc core_draw {cellname} {
         }
     }
     lassign $pins(ring,vss) x1 y1 x2 y2
-    set xs [expr {$ring_x + $width_r / 2.0}]
+    set xs [layout_snap [expr {$ring_x + $width_r / 2.0}]]
     layout_vwire metal4 $xs [expr {$rail_vss - $rail / 2.0}] [expr {$ring_y + $y2 + 0.5}] $stripe
     foreach dx {-0.9 0 0.9} {
         core_via3 [expr {$xs + $dx}] $rail_vss

@@ -28,7 +28,10 @@ DEFAULT_SOURCE = "extracted fine core, other blocks schematic"
 ROW_SOURCES = {
     "model_agreement": "model against transistors",
     "model_full_scale": "model against transistors",
+    "sndr_model_gap": "model against transistors",
 }
+# rows whose figures hold for nominal devices only, which the table says beside them
+NOMINAL = {"dnl", "inl", "missing_codes", "monotonic"}
 
 
 def rows_of(path):
@@ -70,6 +73,8 @@ def main():
         bench = row["figure"].split(".")[0]
         source = ROW_SOURCES.get(row["name"], SOURCES.get(bench, DEFAULT_SOURCE))
         about = row["about"].replace("|", "\\|")
+        if row["name"] in NOMINAL:
+            about += ", nominal devices"
         found = values.get(row["name"], [])
         limit = " to ".join(number(row[key]) for key in ("min", "max") if key in row)
         if "min" in row and "max" not in row:

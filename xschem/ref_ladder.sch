@@ -161,103 +161,103 @@ C {devices/lab_pin.sym} 1700 130 0 0 {name=l75 lab=r24}
 C {devices/lab_pin.sym} 1700 190 0 0 {name=l76 lab=r24}
 C {devices/lab_pin.sym} 1680 160 0 0 {name=l77 lab=vss}
 T {end dummy} 1790 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 320 0 0 {name=C0 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 320 0 0 {name=C0 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 1700 290 0 0 {name=l78 lab=r0}
 C {devices/lab_pin.sym} 1700 350 0 0 {name=l79 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 1790 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 480 0 0 {name=C1 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 0: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 1790 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 480 0 0 {name=C1 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 1700 450 0 0 {name=l80 lab=r1}
 C {devices/lab_pin.sym} 1700 510 0 0 {name=l81 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 1790 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 640 0 0 {name=C2 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 1: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 1790 460 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 640 0 0 {name=C2 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 1700 610 0 0 {name=l82 lab=r2}
 C {devices/lab_pin.sym} 1700 670 0 0 {name=l83 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 1790 620 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 800 0 0 {name=C3 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 2: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 1790 620 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 800 0 0 {name=C3 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 1700 770 0 0 {name=l84 lab=r3}
 C {devices/lab_pin.sym} 1700 830 0 0 {name=l85 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 1790 780 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 960 0 0 {name=C4 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 3: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 1790 780 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 960 0 0 {name=C4 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l86 lab=r4}
 C {devices/lab_pin.sym} 1700 990 0 0 {name=l87 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 1790 940 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1120 0 0 {name=C5 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 4: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 1790 940 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1120 0 0 {name=C5 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 1700 1090 0 0 {name=l88 lab=r5}
 C {devices/lab_pin.sym} 1700 1150 0 0 {name=l89 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 1790 1100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C6 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 5: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 1790 1100 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C6 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l90 lab=r6}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l91 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 -20 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 160 0 0 {name=C7 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 6: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 -20 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 160 0 0 {name=C7 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=2}
 C {devices/lab_pin.sym} 2200 130 0 0 {name=l92 lab=r7}
 C {devices/lab_pin.sym} 2200 190 0 0 {name=l93 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 320 0 0 {name=C8 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 7: 2 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 320 0 0 {name=C8 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=2}
 C {devices/lab_pin.sym} 2200 290 0 0 {name=l94 lab=r8}
 C {devices/lab_pin.sym} 2200 350 0 0 {name=l95 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 480 0 0 {name=C9 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 8: 2 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 480 0 0 {name=C9 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=3}
 C {devices/lab_pin.sym} 2200 450 0 0 {name=l96 lab=r9}
 C {devices/lab_pin.sym} 2200 510 0 0 {name=l97 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 640 0 0 {name=C10 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 9: 3 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 460 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 640 0 0 {name=C10 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=4}
 C {devices/lab_pin.sym} 2200 610 0 0 {name=l98 lab=r10}
 C {devices/lab_pin.sym} 2200 670 0 0 {name=l99 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 620 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C11 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 10: 4 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 620 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C11 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=5}
 C {devices/lab_pin.sym} 2200 770 0 0 {name=l100 lab=r11}
 C {devices/lab_pin.sym} 2200 830 0 0 {name=l101 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 780 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 960 0 0 {name=C12 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 11: 5 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 780 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 960 0 0 {name=C12 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=7}
 C {devices/lab_pin.sym} 2200 930 0 0 {name=l102 lab=r12}
 C {devices/lab_pin.sym} 2200 990 0 0 {name=l103 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 940 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1120 0 0 {name=C13 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 12: 7 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 940 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1120 0 0 {name=C13 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=5}
 C {devices/lab_pin.sym} 2200 1090 0 0 {name=l104 lab=r13}
 C {devices/lab_pin.sym} 2200 1150 0 0 {name=l105 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2290 1100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C14 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 13: 5 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2290 1100 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C14 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=4}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l106 lab=r14}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=l107 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 -20 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 160 0 0 {name=C15 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 14: 4 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 -20 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 160 0 0 {name=C15 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=3}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l108 lab=r15}
 C {devices/lab_pin.sym} 2700 190 0 0 {name=l109 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 320 0 0 {name=C16 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 15: 3 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 320 0 0 {name=C16 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=2}
 C {devices/lab_pin.sym} 2700 290 0 0 {name=l110 lab=r16}
 C {devices/lab_pin.sym} 2700 350 0 0 {name=l111 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 480 0 0 {name=C17 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 16: 2 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 480 0 0 {name=C17 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=2}
 C {devices/lab_pin.sym} 2700 450 0 0 {name=l112 lab=r17}
 C {devices/lab_pin.sym} 2700 510 0 0 {name=l113 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 640 0 0 {name=C18 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 17: 2 units of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 460 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 640 0 0 {name=C18 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 2700 610 0 0 {name=l114 lab=r18}
 C {devices/lab_pin.sym} 2700 670 0 0 {name=l115 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 620 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 800 0 0 {name=C19 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 18: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 620 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 800 0 0 {name=C19 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 2700 770 0 0 {name=l116 lab=r19}
 C {devices/lab_pin.sym} 2700 830 0 0 {name=l117 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 780 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 960 0 0 {name=C20 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 19: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 780 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 960 0 0 {name=C20 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l118 lab=r20}
 C {devices/lab_pin.sym} 2700 990 0 0 {name=l119 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 940 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1120 0 0 {name=C21 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 20: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 940 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1120 0 0 {name=C21 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 2700 1090 0 0 {name=l120 lab=r21}
 C {devices/lab_pin.sym} 2700 1150 0 0 {name=l121 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 2790 1100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=C22 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 21: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 2790 1100 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=C22 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l122 lab=r22}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l123 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 3290 -20 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 160 0 0 {name=C23 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 22: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 3290 -20 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 160 0 0 {name=C23 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 3200 130 0 0 {name=l124 lab=r23}
 C {devices/lab_pin.sym} 3200 190 0 0 {name=l125 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 3290 140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 320 0 0 {name=C24 W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {tap 23: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 3290 140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 320 0 0 {name=C24 W=20 L=20 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 3200 290 0 0 {name=l126 lab=r24}
 C {devices/lab_pin.sym} 3200 350 0 0 {name=l127 lab=vss}
-T {0.2 pF, 60 ps with the tap resistance} 3290 300 0 0 0.2 0.2 {layer=8}
+T {tap 24: one unit of 0.8 pF against the quads' kickback, most at mid, where the full-slope error was largest} 3290 300 0 0 0.2 0.2 {layer=8}

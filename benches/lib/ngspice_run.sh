@@ -1,7 +1,7 @@
 # ngspice runs of the command benches, sourced by their scripts
 
 # lines of an ngspice log that void its results
-ngspice_errors='^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|Undefined parameter|Unable to open input file|^Too (few|many) parameters|^Warning from checkvalid|^Warning: ((upper|lower) limit|IC on non-existent node)|measure.*failed|= *failed *$'
+ngspice_errors='^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|Undefined parameter|Unable to open input file|^Too (few|many) parameters|^Warning from checkvalid|^Warning: ((upper|lower) limit|IC on non-existent node)|measure.*failed|= *failed *$|Cannot open shared library|failed to load'
 
 # Run DECK in the run folder into LOG, stop on any error, and report the gmin-stepping notes
 run_ngspice() {

@@ -17,6 +17,65 @@ vln lsn 0 pwl(0 {common + 2.5m} {step_at} {common + 2.5m} {step_at + 10p} {commo
 xrlp lsp lip 0 sky130_fd_pr__res_high_po W=1 L=30
 xrln lsn lin 0 sky130_fd_pr__res_high_po W=1 L=30
 xlatch vdd 0 clk_cmp lip lin q comparator_latch
+* the other 18 comparators of the macro on the same clock line, each through its own load
+* resistors from a fixed input of 5 mV, half of each sign, so that the clock buffer drives the
+* load that it drives in the macro
+vhp hp 0 {common + 2.5m}
+vhn hn 0 {common - 2.5m}
+xr1p hp l1p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr1n hn l1n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch1 vdd 0 clk_cmp l1p l1n q1 comparator_latch
+xr2p hn l2p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr2n hp l2n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch2 vdd 0 clk_cmp l2p l2n q2 comparator_latch
+xr3p hp l3p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr3n hn l3n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch3 vdd 0 clk_cmp l3p l3n q3 comparator_latch
+xr4p hn l4p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr4n hp l4n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch4 vdd 0 clk_cmp l4p l4n q4 comparator_latch
+xr5p hp l5p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr5n hn l5n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch5 vdd 0 clk_cmp l5p l5n q5 comparator_latch
+xr6p hn l6p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr6n hp l6n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch6 vdd 0 clk_cmp l6p l6n q6 comparator_latch
+xr7p hp l7p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr7n hn l7n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch7 vdd 0 clk_cmp l7p l7n q7 comparator_latch
+xr8p hn l8p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr8n hp l8n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch8 vdd 0 clk_cmp l8p l8n q8 comparator_latch
+xr9p hp l9p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr9n hn l9n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch9 vdd 0 clk_cmp l9p l9n q9 comparator_latch
+xr10p hn l10p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr10n hp l10n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch10 vdd 0 clk_cmp l10p l10n q10 comparator_latch
+xr11p hp l11p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr11n hn l11n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch11 vdd 0 clk_cmp l11p l11n q11 comparator_latch
+xr12p hn l12p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr12n hp l12n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch12 vdd 0 clk_cmp l12p l12n q12 comparator_latch
+xr13p hp l13p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr13n hn l13n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch13 vdd 0 clk_cmp l13p l13n q13 comparator_latch
+xr14p hn l14p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr14n hp l14n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch14 vdd 0 clk_cmp l14p l14n q14 comparator_latch
+xr15p hp l15p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr15n hn l15n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch15 vdd 0 clk_cmp l15p l15n q15 comparator_latch
+xr16p hn l16p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr16n hp l16n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch16 vdd 0 clk_cmp l16p l16n q16 comparator_latch
+xr17p hp l17p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr17n hn l17n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch17 vdd 0 clk_cmp l17p l17n q17 comparator_latch
+xr18p hn l18p 0 sky130_fd_pr__res_high_po W=1 L=30
+xr18n hp l18n 0 sky130_fd_pr__res_high_po W=1 L=30
+xlatch18 vdd 0 clk_cmp l18p l18n q18 comparator_latch
 
 .control
 set num_threads=1

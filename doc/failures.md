@@ -22,6 +22,9 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Tails out of saturation at 1.62 V (N-3).** With the input at 0.725 V the dummy and balance pairs left their tails 18 mV short when cold. The bias density was halved (Vdsat 91 to 72 mV) and the quads widened from 48 to 64 um (about 10 mV less Vgs). The margin is +8.5 mV.
 - **folder_a crossing moved 0.79 LSB at full slope.** Its odd quad count leaves one tail charge uncancelled. A half-size pair that is always on now cancels it.
 
+- **Beat error over its row at 1.62 V and 85 C, and the transistors under 33 dB near Nyquist.** With the fine core extracted, the beat test at 1.62 V and 85 C read 2.15 LSB at tt (code 8), 2.43 slow with high-resistance passives (code 4) and 1.77 fast with low-resistance passives (code 14), and a coherent 128-point record at 98.4375 MHz read 32.50 dB at tt and 32.57 dB at fast_hot. The errors were largest where the slope is steepest. Block runs of the front end at full slope with parts of the circuit changed one at a time showed three causes: each quad's gate and tail charge kicked the reference ladder's taps (larger tap capacitors halved the extracted error at ff, 85 C, 1.62 V, most of it from the taps near mid; capacitors growing toward the ends made it worse); the wide quads (W = 72 um in eight fingers) and their tails' wiring slowed the fold current; and at 1.62 V and 85 C the load drop pushed the common-gate devices towards triode, and the PMOS bias chain starved the DC sources at ss and -20 C. The fix: tap capacitors of 0.8 pF units on the reference ladder (seven on the mid tap, tapering to one), quads of W = 40 um in four fingers, tails of 4 um fingers at L = 0.5 um from a diode in each folder, DC sources 1.5 times larger and lvt, their bias chain lvt, and loads of L = 25 um. The beat test at 1.62 V and 85 C now reads 1.29, 1.18 and 1.27 LSB and the record 35.04 and 33.55 dB (runs of `signoff sim` on the working tree; the clean-clone figures are in the README).
+- **Power 18.02 mW with the repaired folders.** The folders' own tail diodes, at 20 uA each, and the 46-finger balance tail took power 0.02 mW over its row at tt. The diode branch now runs 9.75 uA in four fingers, which sets the tails to 107 uA, and power is 17.71 mW.
+
 ## Fine core layout
 
 - **The beat rows moved between two clean-clone runs of the same design.** Magic writes the extraction's capacitors in a different order on each run. The two netlists held the same devices and capacitors, but the order moved ngspice's roundoff, and a few samples that sit close to a comparator threshold decided the other way: the transistors' peak beat error at tt was 0.924 LSB in the run of 56af5d2 and 1.257 LSB in the run of de1bd58, and the model agreement there 0.036 and 0.297 LSB. `tools/merge_fingers.py` now writes the capacitors in one sorted order, each with its two nets sorted, so that the same layout gives the same netlist and the same figures.
@@ -32,6 +35,8 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **DNL row judged on the schematic.** fine_core_dc biased the core through bias_gen, which has no layout, so the row of signoff/fine_core.toml counted as schematic. The bench now holds the bias diode itself.
 - **Time constant up a quarter with the wiring.** The drawn folders are 56 um wide and 360 um tall, and the common-gate sources (xp, xn) carry about 225 fF of wiring each, the folder outputs about 72 fF with the ring's rails. The time constant at tt went from 318 to 397 ps and the beat error to 1.50 LSB against 1.5. The tails are now 88 fingers (22% more current, kept in the common-gate devices), the quads 72 um and the loads 1180 ohm, after the recorded folder attempts; the time constant on the extraction is 341 ps at tt.
 - **Tap skew 23 ps on the extraction.** The series resistors in front of the preamps were sized on the schematic, where the taps were within 7.7 ps. On the extraction the folder taps lead the middle taps by 5 to 10 ps and folder A's group leads the others by about 10 ps; the spread is 20.6 to 23.6 ps. Narrower ring rails gave 23.9 ps and stronger tails 21.2 ps. Each tap given its own series length from the extracted delays (and a resistor on the middle tap between folders A and B) met the row, 1.8 to 5.7 ps, but the extra resistance raised the beat error at slow_cold from 1.41 to 1.56 LSB, over its 1.5 limit. Only the lengthening the row needs (tap 0 to 13.4 um, tap 1 to 4.1 um, tap 4 to 9.8 um and a 0.6 um resistor on tap 2) gave 5.7 to 9.2 ps with a beat error of 1.48 LSB at slow_cold (1.21 at tt, 1.23 at fast_hot). Neither was adopted: the beat error is the converter's main figure, and on the extraction it is set by the tap bandwidth more than by the delay spread. Less wiring on the common-gate sources, tails and outputs is the way left.
+
+- **A supply stripe with no vias.** A met4 stripe placed at half a folder's width had its centre off the 5 nm grid, so each via3 under it snapped to 0.315 um, below the size that gives a cut, and Magic wrote none. The stripe floated on the extraction, and every whole-macro bench began with a singular matrix and gmin stepping. LVS passed, because the stripe touched no device. Stripe centres are snapped to the grid now, and the extraction has no node that only capacitors reach.
 
 ## Comparators
 
@@ -69,6 +74,8 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Supply current from an operating point.** The SR latches sit metastable in a plain `op` and draw crowbar current. Currents are read from transients.
 - **`tran 1p`** also sets the largest step to 1 ps. The benches give a coarser step.
 
+- **Codes all zero when the encoder's library was missing.** With the co-simulation library not built, ngspice printed that d_cosim could not load it and ran on with the encoder's outputs at zero; the bench stopped only at the beat fit. ngspice's 'Cannot open shared library' and 'failed to load' now void a run.
+
 ## Model
 
 - **The model read full scale 0.4% low.** Its first fine core block run sat on ideal taps centred on 1.0 V, and it took the input at the pins equal to the source. In the macro the midpoint follower senses the input through two resistors, which load the 50 ohm sources (the pins see 0.9948 of the source), and the ladder midpoint sits 5 to 15 mV below the input common mode, which moves the end crossings by up to 0.2 LSB. The ladder block run now also measures the input gain, and the fine core block run sits on the ladder taps of code 8 as the ladder run set them. The model's full scale then agrees with the transistors' within 0.02% at tt at the three supplies.
@@ -78,4 +85,4 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **A planted ladder fault that the first model did not see.** One ladder segment at the kit's next narrower width (twice the resistance) moves the taps above it by 2 LSB. With the fine core's block run on ideal taps the model's SNDR at tt fell only from 35.1 to 33.7 dB, inside the 33 dB row, because the model placed the crossings ratiometrically on the faulty ladder. With the block run on the real taps of the picked code, the SNDR falls to 24 to 27 dB at the three corners, and with taps 14 and 15 crossed to 21 to 27 dB. Both faults were caught in the clean-clone run of 56af5d2; the sign-off keeps the crossed taps (`ladder_taps_crossed`) and leaves the segment width out, because each fault of this row costs about 300 CPU seconds and the whole run was near its budget of 9,000.
 - **The model's beat error was 0.40 LSB from the transistors' at slow_cold.** Three causes, found by comparing the model's latch inputs with a transient run of the transistor front end at full slope: the crossing delays of the front end vary by up to 40 ps with position and direction, which three linear poles per tap do not give; the comparators sample 160 to 290 ps after the clock pin, through the clock buffer and the StrongARM's aperture, so that the model sampled other points of the sine; and at fast_hot the fine core's crossings near the ends of the range, taken on the taps of code 8, moved by about 1 LSB on the taps of code 14. The model now calibrates each crossing's delay against that transient, samples at the measured instant, and takes the fine core's crossings on the taps of the picked code. The differences became 0.04, 0.10 and 0.14 LSB (tt, slow_cold, fast_hot) in the runs that found them.
 - **The encoder missed setup by 7.08 ns at ss_n40C_1v60.** A 16-bit popcount of the corrected ring word is five full adders deep, about 1 ns each at that corner. The encoder now decodes the edge of the ring word directly (pairs of bits compared, each offset bit an OR of a few of them) and clamps the three regions it can align to in parallel; the routed netlist has 125 cells and 1.48 ns of setup slack there.
-
+- **The model sampled about 9 ps early.** Its aperture block run drove one latch from the clock buffer, where the macro's buffer drives 19. On the 128-point record near Nyquist the model's SNDR moves by about 0.45 dB for 4 ps of sampling instant, because a short record's quantization error depends on where its samples fall, so the missing load alone moved the model by a large part of the 0.5 dB that the row sndr_model_gap allows. The block run now loads the clock line with all 19 latches, and the sampling instant moved 9.3 ps later at tt. A slew block run at the record's own amplitude and frequency, tried first, moved the model's SNDR at tt by only 0.08 dB, so the crossing delays' dependence on slope is not what the model missed.
