@@ -459,7 +459,7 @@ OpenROAD flow at the slow and fast corners. The findings:
        the beat fit's rms error is 0.38 to 0.48 LSB against 0.53 to 0.58 LSB,
        so its SNDR may read about 1 to 2 dB high.
      - moderate
-     - Not fixed; the datasheet says so beside the SNDR figure.
+     - See M-7.
      - The beat bench prints the fit's rms error of both records.
    * - M-4
      - The encoder missed setup by 7.08 ns at ss_n40C_1v60: a 16-bit popcount
@@ -493,4 +493,11 @@ OpenROAD flow at the slow and fast corners. The findings:
        0.281 LSB against 0.3 in the run of 25e24d6, and the slow_cold beat
        error 1.42 LSB against 1.5.
      - Rows ``beat_error`` and ``model_agreement``; ``tools/merge_fingers.py``.
-
+   * - M-7
+     - Near Nyquist: beat error 2.43 LSB at 1.62 V, 85 C;
+       transistor SNDR 32.5 dB; model 1.5 dB high.
+     - serious
+     - Ladder tap capacitors, narrower quads, larger lvt DC sources;
+       aperture run loads 19 latches.
+     - Rows ``beat_error_low_supply``, ``sndr_transistors``,
+       ``sndr_model_gap``.

@@ -43,10 +43,10 @@ The drawn fine core (`signoff/fine_core.toml`):
 | Check or row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | 0 | 0 | | met |
-| LVS against `spice/fine_core.spice` | match | 300 devices and 62 ports match | | met |
-| dnl of the fine core's crossings, ideal taps | 0.5 LSB | 0.260 (0.101 at best) | fast_hot | met |
-| area | | 130,950 um2 (233 by 563 um) | | |
-| wiring capacitance | | 12,816 fF | | |
+| LVS against `spice/fine_core.spice` | match | 368 devices and 62 ports match | | met |
+| dnl of the fine core's crossings, ideal taps | 0.5 LSB | 0.334 (0.088 at best) | fast_hot | met |
+| area | | 121,347 um2 (280 by 433 um) | | |
+| wiring capacitance | | 10,148 fF | | |
 | fault quad_drain_wrong_output | caught | caught by LVS | | met |
 
 The macro (`signoff/safefold.toml`):
@@ -55,23 +55,26 @@ The macro (`signoff/safefold.toml`):
 |---|---|---|---|---|---|
 | converts_typical | 0 gross errors | 0 | tt | extracted fine core, rest schematic | met |
 | converts | 0 gross errors | 0 | all | extracted fine core, rest schematic | met |
-| dnl | 0.5 LSB | 0.120 | fast_hot | extracted fine core, rest schematic | met |
-| inl | 0.75 LSB | 0.408 | tt | extracted fine core, rest schematic | met |
-| missing_codes | 0 | 0 | all | extracted fine core, rest schematic | met |
-| monotonic | 0 reversals | 0 | all | extracted fine core, rest schematic | met |
+| dnl, nominal devices | 0.5 LSB | 0.113 | fast_hot | extracted fine core, rest schematic | met |
+| inl, nominal devices | 0.75 LSB | 0.346 | fast_hot | extracted fine core, rest schematic | met |
+| missing_codes, nominal devices | 0 | 0 | all | extracted fine core, rest schematic | met |
+| monotonic, nominal devices | 0 reversals | 0 | all | extracted fine core, rest schematic | met |
 | no_missing_code_yield | 0.95 of 40 | 1.0 (40 of 40, latch offsets included) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error | 1.5 LSB | 1.423 (1.241 at tt, 1.127 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error_stretch (printed) | 1.0 LSB | 1.423 | slow_cold | extracted fine core, rest schematic | stretch, missed |
-| model_agreement | 0.3 LSB | 0.281 (model 0.960 against 1.241; 0.097 at slow_cold, 0.139 at fast_hot) | tt | model against transistors | met |
-| full_scale | +-2% | -1.279 (0.717 the other way) | slow_cold, 1.62 V | extracted fine core, rest schematic | met |
-| full_scale_untrimmed (printed) | | -14.5% to +13.4% | | extracted fine core, rest schematic | stretch |
-| full_scale_drift (printed) | | 4.4% to 6.2% | | extracted fine core, rest schematic | stretch |
-| trim_offset | 0.25 LSB | 0.0001 | all | extracted fine core, rest schematic | met |
-| sndr | 33 dB | 33.41 (34.02 at tt, 33.77 at slow_cold) | fast_hot | model | met |
-| sndr_stretch (printed) | 35 dB | 33.41 | fast_hot | model | stretch, missed |
-| power | 18 mW | 17.55 | tt | extracted fine core, rest schematic, routed encoder | met |
-| tail_headroom | 0 mV | 6.9 | slow_cold | extracted fine core (replicas), rest schematic | met |
-| follower_headroom | 0 mV | 126.6 | slow_cold | extracted fine core, rest schematic | met |
+| beat_error | 1.5 LSB | 1.034 (0.844 at tt, 0.788 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
+| beat_error_low_supply | 1.5 LSB | 1.290 (1.178 slow, 1.275 fast) | tt, 1.62 V, 85 C | extracted fine core, rest schematic | met |
+| beat_error_stretch (printed) | 1.0 LSB | 1.034 | slow_cold | extracted fine core, rest schematic | stretch, missed |
+| model_agreement | 0.3 LSB | 0.094 (model 0.882 against 0.788; 0.024 at tt, 0.030 at slow_cold) | fast_hot | model against transistors | met |
+| full_scale | +-2% | -1.373 (0.738 the other way) | slow_cold, 1.62 V | extracted fine core, rest schematic | met |
+| full_scale_untrimmed (printed) | | -14.6% to +13.6% | | extracted fine core, rest schematic | stretch |
+| full_scale_drift (printed) | | 4.4% to 5.2% | | extracted fine core, rest schematic | stretch |
+| trim_offset | 0.25 LSB | 0.0002 | all | extracted fine core, rest schematic | met |
+| sndr | 33 dB | 34.56 (35.38 at tt, 35.17 at slow_cold) | fast_hot | model | met |
+| sndr_transistors | 33 dB | 33.55 (35.04 at tt), 128-point record at 98.4375 MHz | fast_hot | extracted fine core, rest schematic | met |
+| sndr_model_gap | 0.5 dB | 0.483 (model 35.52 against 35.04; 0.423 at fast_hot) | tt | model against transistors | met |
+| sndr_stretch (printed) | 35 dB | 34.56 | fast_hot | model | stretch, missed |
+| power | 18 mW | 17.72 | tt | extracted fine core, rest schematic, routed encoder | met |
+| tail_headroom | 0 mV | 5.7 | slow_cold | extracted fine core (replicas), rest schematic | met |
+| follower_headroom | 0 mV | 125.8 | slow_cold | extracted fine core, rest schematic | met |
 | logic_bench | 0 failures | 0 (2 listed misses) | | RTL, model front end | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL | met |
 | flow_violations | 0 | 0 | | routed encoder | met |
@@ -82,21 +85,21 @@ The project's own rows cover findings of the design review (see `doc/design_revi
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| end_crossings (p = -8 to 72) | 0.5 LSB | 4.41 (0.73 at best) | fast_hot | extracted fine core | open, three attempts |
+| end_crossings (p = -8 to 72) | 0.5 LSB | 2.01 at tt, 1.08 at slow_cold; no figure at fast_hot, where S8 loses its crossings at p = -8 and 72 | tt | extracted fine core | open, three attempts |
 | fold_polarity | 0 | 0 | all | extracted fine core | met |
-| folder_gain | 0.7 | 0.230 (0.724 at slow_cold) | fast_hot | extracted fine core, schematic preamps | open, out of reach |
-| folder_gain_hot | 0.35 | 0.230 | fast_hot | extracted fine core, schematic preamps | open, out of reach |
-| folder_tau | 220 ps | 353 (322 at best) | fast_hot | extracted fine core, schematic preamps | open, out of reach |
-| tap_skew | 10 ps | 23.6 (20.6 at best) | fast_hot | extracted fine core, schematic preamps | open |
-| mid_tracking | 20 mV | 10.7 | slow_cold | extracted fine core, rest schematic | met |
-| cascode_headroom | 50 mV | 159.8 | slow_cold | extracted fine core (replicas), rest schematic | met |
-| source_headroom | 50 mV | 575.2 | slow_cold | extracted fine core (replicas), rest schematic | met |
-| trim_headroom | 50 mV | 58.1 | slow_cold | extracted fine core, rest schematic | met |
+| folder_gain | 0.7 | 0.244 (0.478 at tt, 0.757 at slow_cold) | fast_hot | extracted fine core, schematic preamps | open, out of reach |
+| folder_gain_hot | 0.35 | 0.244 | fast_hot | extracted fine core, schematic preamps | open, out of reach |
+| folder_tau | 220 ps | 345 (315 at best) | fast_hot | extracted fine core, schematic preamps | open, out of reach |
+| tap_skew | 10 ps | 17.1 (15.6 at best) | fast_hot | extracted fine core, schematic preamps | open |
+| mid_tracking | 20 mV | 10.6 | slow_cold | extracted fine core, rest schematic | met |
+| cascode_headroom | 50 mV | 294.4 | slow_cold | extracted fine core (replicas), rest schematic | met |
+| source_headroom | 50 mV | 502.8 | slow_cold | extracted fine core (replicas), rest schematic | met |
+| trim_headroom | 50 mV | 54.7 | slow_cold | extracted fine core, rest schematic | met |
 | ladder_supply | 0.5% | 0.78 | slow_cold | schematic | open, out of reach |
-| model_full_scale (DR-10) | +-0.2% | -0.031 (0.015 the other way) | slow_cold, 1.62 V | model against transistors | met |
+| model_full_scale (DR-10) | +-0.2% | -0.105 (0.018 the other way) | slow_cold, 1.8 V | model against transistors | met |
 | comparator_decisions | 0 | 0 | all | schematic | met |
 | coarse_thresholds | 6 LSB | 1.20 | fast_hot | schematic | met |
-| slew_offset | +-0.2 LSB | -0.13 | tt | extracted fine core, schematic bias | met |
+| slew_offset | +-0.2 LSB | -0.03 | tt | extracted fine core, schematic bias | met |
 
 Planted faults, each a patch applied to a copy: `encoder_bubble_neighbours` (caught by logic_bench, 13,228 failures), `preamp_load_length` (comparator_decisions, 12 wrong decisions), `ladder_taps_crossed` (sndr, 21.2 to 26.9 dB on the model) and, in the fine core's configuration, `quad_drain_wrong_output` (LVS).
 
@@ -127,13 +130,13 @@ The plot shows the 16 fine latch inputs of the transfer runs of the clean-clone 
 
 ## Status
 
-This cut converts at every corner and meets every row of the specification's table, with the fine core simulated from its extracted layout: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error, the model's agreement with the transistors, full scale with the model's pick, trim offset, SNDR on the model, power with the routed encoder, headroom, and the encoder's bench, reset test, route and slack. The stretch rows (beat error of 1.0 LSB, SNDR of 35 dB) are missed. The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met stands with its reason in `signoff/pending`, which `signoff run` prints: the folder's own budget rows (gain at tt and fast_hot, the fast_hot floor and the time constant, which three recorded attempts show out of reach with this topology), the ladder current's supply sensitivity (out of reach), the end crossings beyond the range at fast_hot (three recorded attempts; the third meets the row on the schematic only by trimming two corners against each other, and was not adopted), the tap skew that the drawn wiring raised from 7.7 to about 24 ps, and the misses at the crossed corners (`doc/crossed_corners.md`). The model's rms error in the beat test is 0.1 to 0.15 LSB below the transistors', so its SNDR may read 1 to 2 dB high (M-3 in `doc/design_review.rst`), and the transistors' peak beat error moves by up to 0.33 LSB with the simulator's roundoff, so the tt agreement of 0.281 LSB has little margin (M-6).
+This cut converts at every corner. With the fine core simulated from its extracted layout and nominal devices, it meets every row of the specification's table at the three sign-off corners: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error (also at 1.62 V and 85 C with typical, slow and fast transistors, 1.18 to 1.29 LSB), the model's agreement with the transistors, full scale with the model's pick, trim offset, SNDR on the model, power with the routed encoder, headroom, and the encoder's bench, reset test, route and slack. The DNL, INL, missing-code and reversal figures are for nominal devices: with device mismatch, DNL and INL exceed them several times over, and at the fast, hot corner most mismatch samples miss codes; the yield with mismatch is shown only at 1.62 V, slow, -20 C (see the datasheet's Limitations). Near Nyquist the transistors meet the SNDR row on a coherent 128-point record, 35.04 dB at tt and 33.55 dB at fast_hot, with no noise in the transients, and the model reads 0.48 and 0.42 dB above them, against the 0.5 dB the project allows (rows sndr_transistors and sndr_model_gap). Each stretch row is missed at one corner: the beat error of 1.0 LSB at slow_cold (1.03 LSB) and the SNDR of 35 dB at fast_hot (34.56 dB). The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met stands with its reason in `signoff/pending`, which `signoff run` prints: the folder's own budget rows (gain at tt and fast_hot, the fast_hot floor and the time constant, which three recorded attempts show out of reach with this topology), the ladder current's supply sensitivity (out of reach), the end crossings beyond the range (three recorded attempts; at fast_hot the outermost two are lost, so that row has no figure there), the tap skew of 15.6 to 17.1 ps against 10, and the misses at the crossed corners, which were run before the fine path was repaired (`doc/crossed_corners.md`).
 
 ## Fine core layout
 
 ![The drawn fine core: four folders side by side under the interpolation ring](doc/plots/fine_core_layout.png)
 
-`layout/fine_core.tcl` draws the fine core with the kit's own device generators in one Magic run (`make layout`). The four folders stand side by side, each with its quads in rows of common-centroid halves (A B B A and C D D C) with dummies and its tails folded under each quad. The ring's 32 segments form one array with the p and n halves interleaved and a dummy at each end, above a row of series resistors on the same pitch, and every tap wire is 19.7 um of met2. The reference and input buses run on met3 below the folders, and the supplies on met4 stripes that reach every strap. The block is about 233 by 563 um. `make layout` also extracts it with capacitance only and merges each device's fingers back into one multi-finger device (`tools/merge_fingers.py`), because the 7,500 separate fingers of Magic's extraction slowed every bench about sixfold; the merged netlist gave the same crossings as signoff's own extraction. `signoff/fine_core.toml` judges the block's DRC, LVS and its DNL row on that netlist.
+`layout/fine_core.tcl` draws the fine core with the kit's own device generators in one Magic run (`make layout`). The four folders stand side by side, each with its quads in rows of common-centroid halves (A B B A and C D D C) with dummies and its tails folded under each quad. The ring's 32 segments form one array with the p and n halves interleaved and a dummy at each end, above a row of series resistors on the same pitch, and every tap wire is 19.7 um of met2. The reference and input buses run on met3 below the folders, and the supplies on met4 stripes that reach every strap. The block is about 280 by 433 um. `make layout` also extracts it with capacitance only and merges each device's fingers back into one multi-finger device (`tools/merge_fingers.py`), because the separate fingers of Magic's extraction (3,944 of them) slowed every bench about sixfold; the merged netlist gave the same crossings as signoff's own extraction. `signoff/fine_core.toml` judges the block's DRC, LVS and its DNL row on that netlist.
 
 The pins of the fine core are `vdd`, `vss` and `vbn` and the inputs `vinp`, `vinn` on the left ends of the met3 buses, the 25 ladder taps `r0` to `r24` on the same buses, and the 32 preamp inputs `s0p` to `s15n` at the top edge on met2.
 

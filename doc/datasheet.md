@@ -105,7 +105,7 @@ Full scale against trim code from the ladder block run of each process corner at
 
 ![The drawn fine core](plots/fine_core_layout.png)
 
-The fine core as drawn by `layout/fine_core.tcl`: four folders side by side under the interpolation ring, about 233 by 563 um.
+The fine core as drawn by `layout/fine_core.tcl`: four folders side by side under the interpolation ring, about 280 by 433 um.
 
 ## Trimming full scale
 
@@ -129,19 +129,21 @@ The sign-off runs this sequence on the real-number model (`model/trim_tester.sv`
 | core.dat, core_code.dat | extracted fine core on the ladder taps of one code | every fine crossing, end crossings included, and each folder's slope and fold height |
 | pole.dat | fine core with its preamps and latches, AC at each tap's crossing | the bandwidth of each tap (three equal poles), the preamp's gain and pole, the input pole |
 | latch_offsets.dat | latches by bisection at the preamps' output common mode | each fine latch's offset |
-| aperture.dat | a latch with the clock buffer | the sampling instant after the clock pin |
+| aperture.dat | a latch with the clock buffer, which drives all 19 latches as in the macro | the sampling instant after the clock pin |
 | slew.dat, slew_code.dat | the front end at the beat test's full slope | each crossing's delay at full slope, against the model's own |
 
 `scripts/model_blocks.sh` makes these runs at a given temperature and supply on the netlists of a sign-off run. A model built from one corner's runs is valid at that corner only.
 
-The model reproduces the transistors' full scale within 0.2% and the beat test's peak error within 0.3 LSB at the three corners (rows model_full_scale and model_agreement). The transistors' peak error moves by up to 0.33 LSB with the simulator's roundoff, because a few samples sit close to a comparator threshold, so the agreement at tt (0.28 LSB) has little margin. Its error between the peaks is smaller than the transistors': the beat test's rms error after the fit is 0.38 to 0.48 LSB on the model against 0.53 to 0.58 LSB on the transistors. An rms error larger by that much would take about 1 to 2 dB from the SNDR, so read the model's SNDR (33.4 to 34.0 dB) with that in mind.
+The model reproduces the transistors' full scale within 0.2% and the beat test's peak error within 0.3 LSB at the three corners (rows model_full_scale and model_agreement). On a coherent 128-point record at 98.4375 MHz and 0.45 V it reads SNDR 0.48 dB above the transistors at tt and 0.42 dB above them at fast_hot, against 0.5 dB (row sndr_model_gap). A record that short moves by about 0.45 dB for 4 ps of sampling instant, because its quantization error depends on where its samples fall, so that agreement has little margin. In the previous cut the transistors' peak beat error moved by up to 0.33 LSB with the simulator's roundoff, because a few samples sat close to a comparator threshold; that was not run again on this cut.
 
 ## Limitations
 
-These rows of the sign-off are not met. Each stands in `signoff/pending` with its reason, and those marked out of reach carry three recorded attempts in `doc/attempts/`.
+The first five items are rows of the sign-off that are not met. Each stands in `signoff/pending` with its reason, and those marked out of reach carry three recorded attempts in `doc/attempts/`. The last two say what the met rows do not show.
 
-- The folder gain at a crossing is 0.45 at tt and 0.23 at fast_hot against the 0.7 of the plan's budget (out of reach), and the folder time constant is 322 to 353 ps against 220 ps (out of reach). The beat error, which those budgets serve, holds its row at every corner.
-- The crossings beyond the range (p = -8 to 0 and 64 to 72) move up to 4.4 LSB at fast_hot. They stay in order, so codes 0 and 63 and the flags decode right.
-- The delays from the input to the 16 preamp inputs spread by 21 to 24 ps on the extracted fine core, against 10 ps.
+- The folder gain at a crossing is 0.48 at tt and 0.24 at fast_hot against the 0.7 of the plan's budget (out of reach), and the folder time constant is 315 to 345 ps against 220 ps (out of reach). The beat error, which those budgets serve, holds its row at the three sign-off corners and at 1.62 V and 85 C with typical, slow and fast transistors (1.18 to 1.29 LSB there, against 1.5).
+- The crossings beyond the range (p = -8 to 0 and 64 to 72) move up to 2.0 LSB at tt, and at fast_hot the outermost two (S8 at p = -8 and 72) are lost. Every crossing in range is found at each corner, and a 115% tone converts without a gross error at every corner.
+- The delays from the input to the 16 preamp inputs spread by 15.6 to 17.1 ps on the extracted fine core, against 10 ps.
 - The ladder current moves by 0.78% from 1.62 to 1.98 V at slow_cold, against a budget of 0.5% (out of reach). Full scale with the picked code still holds 2% at every supply.
-- Beyond the three sign-off corners, at ss, -20 C and 1.62 V with low-resistance resistors, 3 of 40 mismatch samples have no missing code before trim, and at ff, 85 C and 1.62 V with high-resistance resistors the folders' common-gate devices lose saturation (`doc/crossed_corners.md`).
+- Beyond the three sign-off corners, at ss, -20 C and 1.62 V with low-resistance resistors, 3 of 40 mismatch samples have no missing code before trim, and at ff, 85 C and 1.62 V with high-resistance resistors the folders' common-gate devices lose saturation (`doc/crossed_corners.md`, run on commit 3191ee2, before the fine path was repaired, and not run again since).
+- The linearity rows (worst DNL, worst INL, missing codes, code reversals) hold for nominal devices. With device mismatch, DNL and INL exceed these figures several times over, and at the fast, hot corner most mismatch samples miss codes; the yield with mismatch is shown only at 1.62 V, slow, -20 C. In 10 fixed-seed mismatch samples, each trimmed by the procedure (`signoff sim signoff/safefold.toml transfer --samples 10` on commit ca3be17), DNL was 0.78 to 1.48 LSB and INL 1.1 to 2.2 LSB at tt, where 5 of the 10 missed codes, and at fast_hot DNL was 1.39 to 2.46 LSB and INL 2.0 to 3.2 LSB, with every sample missing 2 to 10 codes; none reversed a code. Before trim, at tt and code 8, 18 of 40 fixed-seed samples had no missing code (`signoff sim signoff/safefold.toml untrimmed --corner tt`), against 40 of 40 at the row's 1.62 V, slow, -20 C.
+- The SNDR row is judged on the model. On a coherent 128-point record at 98.4375 MHz the transistors read 35.04 dB at tt and 33.55 dB at fast_hot, 0.55 dB above the row there, and the model reads 0.42 to 0.48 dB above them. The transients carry no noise, so a real part reads lower.
