@@ -38,49 +38,52 @@ The limits are held at three corners: tt (typical process, 1.8 V, 27 C), slow_co
 Every figure names the bench that measured it and what that bench simulates: transistors with the fine core (four folders and the interpolation ring) extracted from its layout and the other analog blocks on their schematics, the schematic alone, the routed encoder, or the real-number model with parameters from block runs at the same corner.
 
 <!-- table start: written by tools/datasheet_table.py, do not edit by hand -->
-Figures from the clean-clone run of .ci/run on commit 25e24d6 on 2026-12-20. Min, typ and max are over the corners and supplies at which the row runs; typ is the value at tt (27 C and 1.8 V where the row has supply points).
+Figures from the clean-clone run of .ci/run on commit ba91df5 on 2026-12-21. Min, typ and max are over the corners and supplies at which the row runs; typ is the value at tt (27 C and 1.8 V where the row has supply points).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Conversion at typical: samples off by over 2 LSB or with a wrong flag, transistors | 0 | 0 | 0 |  | at most 0 | convert | extracted fine core, other blocks schematic | met |
 | Conversion at every corner: samples off by over 2 LSB or with a wrong flag, transistors | 0 | 0 | 0 |  | at most 0 | convert | extracted fine core, other blocks schematic | met |
-| Worst \|DNL\| after trim, DC transfer of the whole analog path, transistors | 0.104 | 0.104 | 0.12 | LSB | at most 0.5 | transfer | extracted fine core, other blocks schematic | met |
-| Worst \|INL\| after trim, DC transfer of the whole analog path, transistors | 0.341 | 0.408 | 0.408 | LSB | at most 0.75 | transfer | extracted fine core, other blocks schematic | met |
-| Missing codes after trim, transistors | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
-| Code reversals in the DC transfer after trim, transistors | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
+| Worst \|DNL\| after trim, DC transfer of the whole analog path, transistors, nominal devices | 0.083 | 0.083 | 0.113 | LSB | at most 0.5 | transfer | extracted fine core, other blocks schematic | met |
+| Worst \|INL\| after trim, DC transfer of the whole analog path, transistors, nominal devices | 0.202 | 0.202 | 0.346 | LSB | at most 0.75 | transfer | extracted fine core, other blocks schematic | met |
+| Missing codes after trim, transistors, nominal devices | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
+| Code reversals in the DC transfer after trim, transistors, nominal devices | 0 | 0 | 0 |  | at most 0 | transfer | extracted fine core, other blocks schematic | met |
 | Share of 40 mismatch samples with no missing code, 1.62 V, slow, -20 C, before trim, transistors | 1 |  | 1 |  | at least 0.95 | untrimmed | extracted fine core, other blocks schematic | met |
-| Beat test peak error, 96.875 MHz at 96% of full scale, 70 cycles at 200 MS/s, after gain, offset and delay fit, transistors | 1.127 | 1.241 | 1.423 | LSB | at most 1.5 | beat | extracted fine core, other blocks schematic | met |
-| Beat test peak error, stretch, transistors | 1.127 | 1.241 | 1.423 | LSB | at most 1 | beat | extracted fine core, other blocks schematic | stretch, missed |
-| Model against transistors on the beat test peak error | 0.097 | 0.281 | 0.281 | LSB | at most 0.3 | beat | model against transistors | met |
-| Full scale against 1.00 V with the code the procedure picks at 27 C, each process corner and supply, transistors | -1.279 | -0.714 | 0.717 | % | -2 to 2 | trim | extracted fine core, other blocks schematic | met |
-| Full scale against 1.00 V before trim (printed), transistors | -14.474 | -0.714 | 13.445 | % | printed | trim | extracted fine core, other blocks schematic | printed |
-| Full-scale drift from 27 C to -20 C and 85 C with the 27 C code (printed), transistors | 4.447 | 4.802 | 6.2 | % | printed | trim | extracted fine core, other blocks schematic | printed |
-| Mid-scale offset moved by the trim between codes 0 and 15 at 27 C and 1.8 V, each process corner, transistors | 1.07e-06 | 1.07e-06 | 8.97e-05 | LSB | at most 0.25 | trim | extracted fine core, other blocks schematic | met |
-| SNDR at 98.388671875 MHz, coherent 4096-point record, model with block parameters of the same corner | 33.406 | 34.02 | 34.02 | dB | at least 33 | sndr | model | met |
-| SNDR, stretch, model | 33.406 | 34.02 | 34.02 | dB | at least 35 | sndr | model | stretch, missed |
-| Power of the analog path and the encoder together, transistors | 17.546 | 17.546 | 17.546 | mW | at most 18 | power | extracted fine core, other blocks schematic | met |
-| Least Vds minus Vdsat of the folder tails over the input range, transistors | 6.859 |  | 6.859 | mV | at least 0 | headroom | extracted fine core, other blocks schematic | met |
-| Least Vds minus Vdsat of the midpoint follower over the input range, transistors | 126.6 |  | 126.6 | mV | at least 0 | headroom | extracted fine core, other blocks schematic | met |
+| Beat test peak error, 96.875 MHz at 96% of full scale, 70 cycles at 200 MS/s, after gain, offset and delay fit, transistors | 0.787 | 0.844 | 1.034 | LSB | at most 1.5 | beat | extracted fine core, other blocks schematic | met |
+| Beat test peak error, stretch, transistors | 0.787 | 0.844 | 1.034 | LSB | at most 1 | beat | extracted fine core, other blocks schematic | stretch, missed |
+| Model against transistors on the beat test peak error | 0.024 | 0.024 | 0.094 | LSB | at most 0.3 | beat | model against transistors | met |
+| Full scale against 1.00 V with the code the procedure picks at 27 C, each process corner and supply, transistors | -1.373 | -0.701 | 0.738 | % | -2 to 2 | trim | extracted fine core, other blocks schematic | met |
+| Full scale against 1.00 V before trim (printed), transistors | -14.607 | -0.701 | 13.569 | % | printed | trim | extracted fine core, other blocks schematic | printed |
+| Full-scale drift from 27 C to -20 C and 85 C with the 27 C code (printed), transistors | 4.44 | 4.646 | 5.185 | % | printed | trim | extracted fine core, other blocks schematic | printed |
+| Mid-scale offset moved by the trim between codes 0 and 15 at 27 C and 1.8 V, each process corner, transistors | 0.000122 | 0.000131 | 0.000215 | LSB | at most 0.25 | trim | extracted fine core, other blocks schematic | met |
+| SNDR at 98.388671875 MHz, coherent 4096-point record, model with block parameters of the same corner | 34.555 | 35.378 | 35.378 | dB | at least 33 | sndr | model | met |
+| SNDR, stretch, model | 34.555 | 35.378 | 35.378 | dB | at least 35 | sndr | model | stretch, missed |
+| Power of the analog path and the encoder together, transistors | 17.722 | 17.722 | 17.722 | mW | at most 18 | power | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the folder tails over the input range, transistors | 5.702 |  | 5.702 | mV | at least 0 | headroom | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the midpoint follower over the input range, transistors | 125.833 |  | 125.833 | mV | at least 0 | headroom | extracted fine core, other blocks schematic | met |
 | Failures of the self-checking encoder bench around the model | 0 | 0 | 0 |  | at most 0 | encoder_bench | RTL | met |
 | Unknown encoder outputs after reset in Icarus | 0 | 0 | 0 |  | at most 0 | encoder_bench | RTL | met |
 | Routing and DRC violations of the encoder through the stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | flow | routed encoder | met |
 | Worst setup slack of the routed encoder, slow and fast corners, 5% derate | 1.478 | 1.478 | 1.478 | ns | at least 0 | flow | routed encoder | met |
 | Worst hold slack of the routed encoder, slow and fast corners, 5% derate | 0.338 | 0.338 | 0.338 | ns | at least 0 | flow | routed encoder | met |
-| Worst crossing from p = -8 to 72 against the line through the interior ones, fine core with dummy folds (DR-1, FC-2), extracted fine core | 0.734 | 2.036 | 4.412 | LSB | at most 0.5 | fine_core_dc | extracted fine core | missed |
+| Worst crossing from p = -8 to 72 against the line through the interior ones, fine core with dummy folds (DR-1, FC-2), extracted fine core | | | | LSB | at most 0.5 | fine_core_dc | extracted fine core | not measured |
 | Interpolated signals with the wrong sign between crossings, extracted fine core | 0 | 0 | 0 |  | at most 0 | fine_core_dc | extracted fine core | met |
-| Least folder gain at a crossing with its real load (DR-3 budget), extracted fine core | 0.23 | 0.452 | 0.724 |  | at least 0.7 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
-| Largest folder time constant with its real load (DR-3 budget), extracted fine core | 321.692 | 340.647 | 353.318 | ps | at most 220 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
-| Largest \|mid - input common mode\| over a 110% input at codes 8 and 15 (DR-2), extracted fine core with the schematic follower | 5.721 | 5.721 | 10.746 | mV | at most 20 | headroom | extracted fine core, other blocks schematic | met |
+| Least folder gain at a crossing with its real load (DR-3 budget), extracted fine core | 0.244 | 0.478 | 0.757 |  | at least 0.7 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
+| Largest folder time constant with its real load (DR-3 budget), extracted fine core | 315.211 | 336.472 | 344.995 | ps | at most 220 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
+| Largest \|mid - input common mode\| over a 110% input at codes 8 and 15 (DR-2), extracted fine core with the schematic follower | 5.712 | 5.712 | 10.552 | mV | at most 20 | headroom | extracted fine core, other blocks schematic | met |
 | Wrong decisions of a fine comparator at 2, 20 and 200 mV, schematic | 0 | 0 | 0 |  | at most 0 | comparator_tb | schematic | met |
 | Worst coarse threshold error; the decoder holds 8 LSB at A and B and about 6.5 LSB on the outer sides of C, schematic | 0.306 | 0.505 | 1.204 | LSB | at most 6 | comparator_coarse_tb | schematic | met |
-| Crossing shift of folder_a at full input slope against the even folders, from its odd quad count, extracted fine core | -0.129 | -0.129 | -0.129 | LSB | -0.2 to 0.2 | fine_core_slew | extracted fine core | met |
-| Model's full scale against the transistors' at the picked code (DR-10), extracted fine core | -0.031 | 0.008 | 0.015 | % | -0.2 to 0.2 | trim | model against transistors | met |
+| Crossing shift of folder_a at full input slope against the even folders, from its odd quad count, extracted fine core | -0.028 | -0.028 | -0.028 | LSB | -0.2 to 0.2 | fine_core_slew | extracted fine core | met |
+| Model's full scale against the transistors' at the picked code (DR-10), extracted fine core | -0.105 | -0.055 | 0.018 | % | -0.2 to 0.2 | trim | model against transistors | met |
 | Ladder current moved from 1.62 to 1.98 V at code 8 (FC-5 budget), schematic | 0.584 | 0.662 | 0.782 | % | at most 0.5 | trim_supply | schematic | missed, out of reach after three attempts |
-| Least folder gain at a tap's crossing at fast_hot with the real preamps (RV-3), extracted fine core | 0.23 |  | 0.23 |  | at least 0.35 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
-| Spread of the phase delays at 100 MHz from the input to the 16 preamp inputs (RV-1), extracted fine core | 20.604 | 21.222 | 23.635 | ps | at most 10 | folder_pole | extracted fine core, schematic preamps | missed |
-| Least Vds minus Vdsat of the folders' common-gate devices over a 110% input at codes 8 and 15, extracted fine core | 159.816 |  | 159.816 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
-| Least Vds minus Vdsat of the folders' DC-subtracting sources over a 110% input at codes 8 and 15, extracted fine core | 575.196 |  | 575.196 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
-| Least Vds minus Vdsat of the trim source, sink and their cascodes at codes 8 and 15, schematic trim DAC with the extracted fine core | 58.116 |  | 58.116 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
+| Least folder gain at a tap's crossing at fast_hot with the real preamps (RV-3), extracted fine core | 0.244 |  | 0.244 |  | at least 0.35 | folder_pole | extracted fine core, schematic preamps | missed, out of reach after three attempts |
+| Spread of the phase delays at 100 MHz from the input to the 16 preamp inputs (RV-1), extracted fine core | 15.59 | 15.59 | 17.103 | ps | at most 10 | folder_pole | extracted fine core, schematic preamps | missed |
+| Least Vds minus Vdsat of the folders' common-gate devices over a 110% input at codes 8 and 15, extracted fine core | 294.352 |  | 294.352 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the folders' DC-subtracting sources over a 110% input at codes 8 and 15, extracted fine core | 502.849 |  | 502.849 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
+| Least Vds minus Vdsat of the trim source, sink and their cascodes at codes 8 and 15, schematic trim DAC with the extracted fine core | 54.75 |  | 54.75 | mV | at least 50 | headroom | extracted fine core, other blocks schematic | met |
+| Beat test peak error at 1.62 V and 85 C, each process with its corner's passives and its picked code, extracted fine core | 1.178 | 1.29 | 1.29 | LSB | at most 1.5 | beat_low_supply | extracted fine core, other blocks schematic | met |
+| SNDR of a coherent 128-point record at 98.4375 MHz and 0.45 V, extracted fine core | 33.553 | 35.041 | 35.041 | dB | at least 33 | sndr_record | extracted fine core, other blocks schematic | met |
+| Model's SNDR against the transistors' on the same 128-point record | 0.423 | 0.483 | 0.483 | dB | at most 0.5 | sndr_record | model against transistors | met |
 <!-- table end -->
 
 ## Main curves
