@@ -143,7 +143,7 @@ The model reproduces the transistors' full scale within 0.2% and the beat test's
 
 The first five items are rows of the sign-off that are not met. Each stands in `signoff/pending` with its reason, and those marked out of reach carry three recorded attempts in `doc/attempts/`. The last two say what the met rows do not show.
 
-- The folder gain at a crossing is 0.48 at tt and 0.24 at fast_hot against the 0.7 of the plan's budget (out of reach), and the folder time constant is 315 to 345 ps against 220 ps (out of reach). The beat error, which those budgets serve, holds its row at the three sign-off corners and at 1.62 V and 85 C with typical, slow and fast transistors (1.18 to 1.29 LSB there, against 1.5).
+- The folder gain at a crossing is 0.48 at tt and 0.24 at fast_hot against the 0.7 of the plan's budget (out of reach), and the folder time constant is 315 to 345 ps against 220 ps (out of reach). The beat error, which those budgets serve, holds its row at the three sign-off corners, and at 1.62 V and 85 C with typical, slow and fast transistors it reads 1.18 to 1.29 LSB against 1.5 for one phase of the input against the clock. At 1.62 V and 85 C with slow transistors the beat test fails at some other phases of the input against the clock, with gross code errors.
 - The crossings beyond the range (p = -8 to 0 and 64 to 72) move up to 2.0 LSB at tt, and at fast_hot the outermost two (S8 at p = -8 and 72) are lost. Every crossing in range is found at each corner, and a 115% tone converts without a gross error at every corner.
 - The delays from the input to the 16 preamp inputs spread by 15.6 to 17.1 ps on the extracted fine core, against 10 ps.
 - The ladder current moves by 0.78% from 1.62 to 1.98 V at slow_cold, against a budget of 0.5% (out of reach). Full scale with the picked code still holds 2% at every supply.
