@@ -122,6 +122,11 @@ tone: build
 crossed-corners: build
 	bash scripts/crossed_corners.sh
 
+# coarse and fine path timing at full slope over the supplies and temperatures, recorded in doc/coarse_timing.md
+.PHONY: coarse-timing
+coarse-timing: build
+	bash scripts/coarse_timing.sh
+
 # crossing sigma of the fine core over 40 mismatch samples, recorded in doc/folder_mismatch.md
 .PHONY: folder-mismatch
 folder-mismatch: build

@@ -18,7 +18,7 @@ C {devices/opin.sym} -200 360 0 0 {name=p9 lab=outp}
 C {devices/opin.sym} -200 400 0 0 {name=p10 lab=outn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M0A L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l0 lab=outn}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=vinp}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l2 lab=tp0}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l3 lab=vss}
 T {2 um2, 0.5 LSB crossing sigma is plenty against 8 LSB} 290 -20 0 0 0.2 0.2 {layer=8}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 220 160 0 1 {name=l7 lab=vss}
 T {matched to the quad} 290 140 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=M0C L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l8 lab=outp}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l9 lab=vinn}
+C {devices/lab_pin.sym} 180 320 0 0 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l10 lab=tn0}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l11 lab=vss}
 T {matched to the quad} 290 300 0 0 0.2 0.2 {layer=8}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 220 800 0 1 {name=l23 lab=vss}
 T {same tail} 290 780 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 960 0 0 {name=M1A L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l24 lab=outp}
-C {devices/lab_pin.sym} 180 960 0 0 {name=l25 lab=vinp}
+C {devices/lab_pin.sym} 180 960 0 0 {name=l25 lab=gp}
 C {devices/lab_pin.sym} 220 990 0 1 {name=l26 lab=tp1}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l27 lab=vss}
 T {matched to quad 0} 290 940 0 0 0.2 0.2 {layer=8}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 220 1120 0 1 {name=l31 lab=vss}
 T {matched to quad 0} 290 1100 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M1C L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l32 lab=outn}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l33 lab=vinn}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l33 lab=gn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l34 lab=tn1}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l35 lab=vss}
 T {matched to quad 0} 790 -20 0 0 0.2 0.2 {layer=8}
@@ -90,13 +90,13 @@ C {devices/lab_pin.sym} 720 480 0 1 {name=l47 lab=vss}
 T {same tail} 790 460 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 640 0 0 {name=MBA L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 610 0 1 {name=l48 lab=outp}
-C {devices/lab_pin.sym} 680 640 0 0 {name=l49 lab=vinp}
+C {devices/lab_pin.sym} 680 640 0 0 {name=l49 lab=gp}
 C {devices/lab_pin.sym} 720 670 0 1 {name=l50 lab=tb}
 C {devices/lab_pin.sym} 720 640 0 1 {name=l51 lab=vss}
 T {as a quad device} 790 620 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 800 0 0 {name=MBB L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l52 lab=outp}
-C {devices/lab_pin.sym} 680 800 0 0 {name=l53 lab=vinn}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l53 lab=gn}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l54 lab=tb}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l55 lab=vss}
 T {as a quad device} 790 780 0 0 0.2 0.2 {layer=8}
@@ -142,3 +142,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CN W=7 L=7 model=cap_mim_m3
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l80 lab=outn}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l81 lab=vss}
 T {matched to CP} 1290 780 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 1200 960 0 0 {name=RSP W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 930 0 0 {name=l101 lab=vinp}
+C {devices/lab_pin.sym} 1200 990 0 0 {name=l102 lab=gp}
+C {devices/lab_pin.sym} 1180 960 0 0 {name=l103 lab=vss}
+T {6 kohm, high so that the RC loads the input little; with CSP it delays the quads' input as the fine path delays the fine latches'} 1290 940 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 1200 1120 0 0 {name=RSN W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1090 0 0 {name=l104 lab=vinn}
+C {devices/lab_pin.sym} 1200 1150 0 0 {name=l105 lab=gn}
+C {devices/lab_pin.sym} 1180 1120 0 0 {name=l106 lab=vss}
+T {matched to RSP} 1290 1100 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=CSP W=3.7 L=3.7 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 1700 -30 0 0 {name=l107 lab=gp}
+C {devices/lab_pin.sym} 1700 30 0 0 {name=l108 lab=vss}
+T {27 fF; with the six quad gates about 0.35 ns, matched at full slope by make coarse-timing} 1790 -20 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 160 0 0 {name=CSN W=3.7 L=3.7 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 1700 130 0 0 {name=l109 lab=gn}
+C {devices/lab_pin.sym} 1700 190 0 0 {name=l110 lab=vss}
+T {matched to CSP} 1790 140 0 0 0.2 0.2 {layer=8}

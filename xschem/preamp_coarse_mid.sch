@@ -16,7 +16,7 @@ C {devices/opin.sym} -200 280 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} -200 320 0 0 {name=p8 lab=outn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MA L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l0 lab=outn}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=vinp}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l2 lab=tp}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l3 lab=vss}
 T {2 um2, 0.5 LSB crossing sigma is plenty against 8 LSB} 290 -20 0 0 0.2 0.2 {layer=8}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 220 160 0 1 {name=l7 lab=vss}
 T {matched to the quad} 290 140 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 320 0 0 {name=MC L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l8 lab=outp}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l9 lab=vinn}
+C {devices/lab_pin.sym} 180 320 0 0 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l10 lab=tn}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l11 lab=vss}
 T {matched to the quad} 290 300 0 0 0.2 0.2 {layer=8}
@@ -68,3 +68,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 160 0 0 {name=CN W=3.5 L=3.5 model=cap_mim
 C {devices/lab_pin.sym} 700 130 0 0 {name=l32 lab=outn}
 C {devices/lab_pin.sym} 700 190 0 0 {name=l33 lab=vss}
 T {matched to CP} 790 140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=RSP W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 290 0 0 {name=l101 lab=vinp}
+C {devices/lab_pin.sym} 700 350 0 0 {name=l102 lab=gp}
+C {devices/lab_pin.sym} 680 320 0 0 {name=l103 lab=vss}
+T {6 kohm, high so that the RC loads the input little; with CSP it delays the quads' input as the fine path delays the fine latches'} 790 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 700 480 0 0 {name=RSN W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 450 0 0 {name=l104 lab=vinn}
+C {devices/lab_pin.sym} 700 510 0 0 {name=l105 lab=gn}
+C {devices/lab_pin.sym} 680 480 0 0 {name=l106 lab=vss}
+T {matched to RSP} 790 460 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 640 0 0 {name=CSP W=4.3 L=4.3 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 700 610 0 0 {name=l107 lab=gp}
+C {devices/lab_pin.sym} 700 670 0 0 {name=l108 lab=vss}
+T {37 fF; with the two quad gates about 0.35 ns, matched at full slope by make coarse-timing} 790 620 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 800 0 0 {name=CSN W=4.3 L=4.3 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 700 770 0 0 {name=l109 lab=gn}
+C {devices/lab_pin.sym} 700 830 0 0 {name=l110 lab=vss}
+T {matched to CSP} 790 780 0 0 0.2 0.2 {layer=8}
