@@ -501,3 +501,9 @@ OpenROAD flow at the slow and fast corners. The findings:
        aperture run loads 19 latches.
      - Rows ``beat_error_low_supply``, ``sndr_transistors``,
        ``sndr_model_gap``.
+   * - M-8
+     - At 1.62 V, 85 C, slow: codes 22 LSB off at some input phases; coarse
+       latches led the fine path 0.3 to 0.4 ns.
+     - serious
+     - 6 kohm and MIM at each coarse preamp's gates.
+     - Row ``beat_error_low_supply`` over every phase; ``make coarse-timing``.

@@ -127,7 +127,8 @@ def table(out, run, commit, folders):
              f"temperature below, on commit {commit} ({run}). The fine core is its extracted layout; the other blocks",
              "are schematics. The input is the beat test's sine, 0.48 V at 96.875 MHz. Each delay runs from the",
              "instant at which the ideal sine passes a latch input's static crossing to the instant at which that",
-             "latch input crosses zero. The coarse error is the mean fine delay less the coarse delay, times the",
+             "latch input crosses zero; the fine delays are those of the fine crossings passed at 12 LSB/ns or",
+             "more. The coarse error is the mean fine delay less the coarse delay, times the",
              "input slope there: positive where the coarse latch decides on a later input than the fine latches.",
              "The encoder's MSB synchronisation holds 8 LSB at A and B; C is not crossed by this tone.", "",
              "| Process | Supply | Temperature | Trim code | Fine delay, ps | A delay, ps | B delay, ps | "

@@ -45,6 +45,7 @@ Each note gives what failed, its cause and its fix. All runs were on schematics.
 - **Decisions that followed the last result.** The NAND latch loads the StrongARM outputs differently in each state, which gave an offset over 12 mV. Two inverters per side now buffer the StrongARM outputs.
 - **Coarse B and C offset of about 100 mV.** The balance-mirror drains sat on outp alone, so the latch kickback became a differential offset. The balance current now flows through lvt devices with matching off devices on outn.
 - **C thresholds lost at p = 0 and 64.** A balance device on vinp alone starved its tail at a low input. The balance tail now has two devices, gated by vinp and vinn.
+- **Codes 22 to 24 LSB off at some input phases at 1.62 V and 85 C, slow transistors.** The beat test's one record read 1.18 LSB there, but it takes only 64 phases of the input against the clock; a record that takes 512 phases read 23.84 LSB. At full slope the fine path (folders, ring, preamps) took 0.66 to 0.83 ns from the input to the latch inputs and the coarse preamps 0.30 to 0.48 ns, so the coarse latches decided on an input 5 to 7 LSB further on, and with B's static threshold 0.9 LSB inside its window that passed the 8 LSB that the MSB synchronisation holds. Each coarse preamp now takes the input through 6 kohm and a MIM capacitor at its quads' gates, about 0.35 ns. Larger output capacitors were tried first: B's output swings far less inside its window than outside, so they slowed only the inputs entering it. An RC of 2 kohm and 0.12 pF matched the timing but loaded the input with about 0.45 pF a side, which moved the beat error at tt from 0.84 to 0.99 LSB and the model's agreement past 0.3 LSB.
 
 ## Encoder and measurements
 
