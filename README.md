@@ -36,7 +36,7 @@ Input position is counted as p = 32 + Vd / 15.625 mV, so full scale runs from p 
 
 ## Results
 
-The figures below come from one `.ci/run` of commit `ba91df5` in a clean clone with an empty HOME on 2026-12-21: `signoff run signoff/fine_core.toml` ended in SIGNOFF PASS and `signoff run signoff/safefold.toml` in SIGNOFF OPEN, with all planted faults caught and the tests 9 passed, 0 failed. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The Source column says what the bench simulates: the extracted fine core alone, the extracted fine core with the other blocks on the schematic (signoff calls these rows "on the schematic", because those blocks are not drawn), the schematic alone, the routed encoder, or the model. The trim code is picked by the procedure on the model at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot, the same codes as the procedure on the transistors. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, its bench and its source, and the main curves.
+The figures below come from one `.ci/run` of commit `881d719` in a clean clone with an empty HOME on 2026-12-22: `signoff run signoff/fine_core.toml` ended in SIGNOFF PASS and `signoff run signoff/safefold.toml` in SIGNOFF OPEN, with all planted faults caught and the tests 9 passed, 0 failed. Each figure is the worst over the corners at which the row runs (tt, slow_cold and fast_hot unless the row names fewer). The Source column says what the bench simulates: the extracted fine core alone, the extracted fine core with the other blocks on the schematic (signoff calls these rows "on the schematic", because those blocks are not drawn), the schematic alone, the routed encoder, or the model. The trim code is picked by the procedure on the model at 27 C and 1.8 V for the corner's process: 8 at tt, 4 at slow_cold and 14 at fast_hot, the same codes as the procedure on the transistors. The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, its bench and its source, and the main curves.
 
 The drawn fine core (`signoff/fine_core.toml`):
 
@@ -60,18 +60,18 @@ The macro (`signoff/safefold.toml`):
 | missing_codes, nominal devices | 0 | 0 | all | extracted fine core, rest schematic | met |
 | monotonic, nominal devices | 0 reversals | 0 | all | extracted fine core, rest schematic | met |
 | no_missing_code_yield | 0.95 of 40 | 1.0 (40 of 40, latch offsets included) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error | 1.5 LSB | 1.034 (0.844 at tt, 0.788 at fast_hot) | slow_cold | extracted fine core, rest schematic | met |
-| beat_error_low_supply | 1.5 LSB | 1.290 (1.178 slow, 1.275 fast), one input phase | tt, 1.62 V, 85 C | extracted fine core, rest schematic | met |
-| beat_error_stretch (printed) | 1.0 LSB | 1.034 | slow_cold | extracted fine core, rest schematic | stretch, missed |
-| model_agreement | 0.3 LSB | 0.094 (model 0.882 against 0.788; 0.024 at tt, 0.030 at slow_cold) | fast_hot | model against transistors | met |
+| beat_error | 1.5 LSB | 1.003 (0.988 at slow_cold, 0.950 at fast_hot) | tt | extracted fine core, rest schematic | met |
+| beat_error_low_supply | 1.5 LSB | 1.477 (1.337 typical, 1.349 slow, 1.477 fast), every input phase: 512 samples at 97.27 MHz | fast, 1.62 V, 85 C | extracted fine core, rest schematic | met |
+| beat_error_stretch (printed) | 1.0 LSB | 1.003 | tt | extracted fine core, rest schematic | stretch, missed |
+| model_agreement | 0.3 LSB | 0.181 (0.150 at tt, 0.125 at fast_hot) | slow_cold | model against transistors | met |
 | full_scale | +-2% | -1.373 (0.738 the other way) | slow_cold, 1.62 V | extracted fine core, rest schematic | met |
 | full_scale_untrimmed (printed) | | -14.6% to +13.6% | | extracted fine core, rest schematic | stretch |
 | full_scale_drift (printed) | | 4.4% to 5.2% | | extracted fine core, rest schematic | stretch |
 | trim_offset | 0.25 LSB | 0.0002 | all | extracted fine core, rest schematic | met |
-| sndr | 33 dB | 34.56 (35.38 at tt, 35.17 at slow_cold) | fast_hot | model | met |
-| sndr_transistors | 33 dB | 33.55 (35.04 at tt), 128-point record at 98.4375 MHz | fast_hot | extracted fine core, rest schematic | met |
-| sndr_model_gap | 0.5 dB | 0.483 (model 35.52 against 35.04; 0.423 at fast_hot) | tt | model against transistors | met |
-| sndr_stretch (printed) | 35 dB | 34.56 | fast_hot | model | stretch, missed |
+| sndr | 33 dB | 34.61 (35.45 at tt, 35.28 at slow_cold) | fast_hot | model | met |
+| sndr_transistors | 33 dB | 33.52 (34.84 at tt), 128-point record at 98.4375 MHz | fast_hot | extracted fine core, rest schematic | met |
+| sndr_model_gap | 0.5 dB | 0.578 (0.440 at fast_hot) | tt | model against transistors | open |
+| sndr_stretch (printed) | 35 dB | 34.61 | fast_hot | model | stretch, missed |
 | power | 18 mW | 17.72 | tt | extracted fine core, rest schematic, routed encoder | met |
 | tail_headroom | 0 mV | 5.7 | slow_cold | extracted fine core (replicas), rest schematic | met |
 | follower_headroom | 0 mV | 125.8 | slow_cold | extracted fine core, rest schematic | met |
@@ -98,41 +98,41 @@ The project's own rows cover findings of the design review (see `doc/design_revi
 | ladder_supply | 0.5% | 0.78 | slow_cold | schematic | open, out of reach |
 | model_full_scale (DR-10) | +-0.2% | -0.105 (0.018 the other way) | slow_cold, 1.8 V | model against transistors | met |
 | comparator_decisions | 0 | 0 | all | schematic | met |
-| coarse_thresholds | 6 LSB | 1.20 | fast_hot | schematic | met |
+| coarse_thresholds | 6 LSB | 1.30 | fast_hot | schematic | met |
 | slew_offset | +-0.2 LSB | -0.03 | tt | extracted fine core, schematic bias | met |
 
-Planted faults, each a patch applied to a copy: `encoder_bubble_neighbours` (caught by logic_bench, 13,228 failures), `preamp_load_length` (comparator_decisions, 12 wrong decisions), `ladder_taps_crossed` (sndr, 21.8 to 27.5 dB on the model) and, in the fine core's configuration, `quad_drain_wrong_output` (LVS).
+Planted faults, each a patch applied to a copy: `encoder_bubble_neighbours` (caught by logic_bench, 13,228 failures), `preamp_load_length` (comparator_decisions, 12 wrong decisions), `ladder_taps_crossed` (sndr, 21.8 to 27.4 dB on the model) and, in the fine core's configuration, `quad_drain_wrong_output` (LVS).
 
-Seconds of each bench in the macro's run of that clean clone, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time (1,472 s of spec on 8 cores). Each run is one single-threaded ngspice process, and the trimmed benches include the trim procedure on the model and the model's block runs. The benches add up to 10,434 seconds of run time. GNU time gave the whole `.ci/run` (build, tests, both sign-off runs with their faults and the extraction) 11,687 user and 183 system seconds in 38 minutes on 8 cores, over the plan's budget of 10,000 CPU seconds (the run of ca3be17 took 11,779). The beat test at 1.62 V and 85 C and the transistor SNDR record take about 3,700 of it; the convert record was shortened to 32 samples and the comparator and power benches take larger steps to make room, which was not enough. The overrun stands in `signoff/pending` as cpu_budget. On a 2-core machine that is roughly 100 minutes of CI's 120 (its CPU seconds over two cores; not run on such a machine). A second ladder fault (one segment at the next narrower width) is left out of the sign-off to save about 300 s.
+Seconds of each bench in the macro's run of that clean clone, summed over its runs, from the run folders through `tools/bench_seconds.py`, because report.json gives only the whole check's time. Each run is one single-threaded ngspice process, and the trimmed benches include the trim procedure on the model and the model's block runs. The benches add up to 16,973 seconds of run time. GNU time gave the whole `.ci/run` (build, tests, both sign-off runs with their faults and the extraction) 18,273 user and 209 system seconds in 68 minutes on 8 cores, over the plan's budget of 10,000 CPU seconds; the overrun stands in `signoff/pending` as cpu_budget. beat_phases, the record that takes every input phase at 1.62 V and 85 C for three processes, takes 6,678 of it, where the one-phase record it replaced took 2,158 in the run of ba91df5. On a 2-core machine that is roughly 154 minutes (its CPU seconds over two cores; not run on such a machine), over CI's 120. A second ladder fault (one segment at the next narrower width) is left out of the sign-off to save about 300 s.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| beat | 3 | 2851 |
-| beat_low_supply | 3 | 2158 |
-| sndr_record | 2 | 1514 |
-| untrimmed | 40 | 1169 |
-| convert | 3 | 683 |
-| sndr | 3 | 622 |
-| trim | 9 | 483 |
-| comparator_coarse_tb | 3 | 263 |
-| power | 1 | 253 |
-| comparator_tb | 3 | 185 |
-| transfer | 3 | 87 |
-| folder_pole | 3 | 65 |
-| fine_core_slew | 1 | 50 |
-| headroom | 3 | 35 |
-| fine_core_dc | 3 | 10 |
-| trim_supply | 3 | 3 |
-| flow | 1 | 3 (judging the route that `make build` made) |
+| beat_phases | 3 | 6678 |
+| beat | 3 | 3378 |
+| sndr_record | 2 | 1595 |
+| untrimmed | 40 | 1458 |
+| sndr | 3 | 904 |
+| convert | 3 | 876 |
+| trim | 9 | 639 |
+| comparator_coarse_tb | 3 | 414 |
+| power | 1 | 355 |
+| comparator_tb | 3 | 253 |
+| transfer | 3 | 143 |
+| folder_pole | 3 | 122 |
+| fine_core_slew | 1 | 67 |
+| headroom | 3 | 59 |
+| fine_core_dc | 3 | 20 |
+| flow | 1 | 6 (judging the route that `make build` made) |
+| trim_supply | 3 | 5 |
 | encoder_bench | 1 | under 1, with its build already made by the tests |
 
 ![The 16 fine latch inputs against input position at the three corners](doc/plots/fine_latch_inputs.png)
 
-The plot shows the 16 fine latch inputs of the transfer runs of the clean-clone run of commit ba91df5 (`tools/plot_latch_inputs.py` on its `build/signoff/safefold/spec`). The folds reach about 390 mV at slow_cold, 240 mV at tt and 120 mV at fast_hot, read from the plot, against 150, 75 and 22 mV in the first cut; beyond the range the outer folds bend away, most at fast_hot, where S8 has no crossing at p = -8 and 72.
+The plot shows the 16 fine latch inputs of the transfer runs of the clean-clone run of commit 881d719 (`tools/plot_latch_inputs.py` on its `build/signoff/safefold/spec`). The folds reach about 390 mV at slow_cold, 240 mV at tt and 120 mV at fast_hot, read from the plot, against 150, 75 and 22 mV in the first cut; beyond the range the outer folds bend away, most at fast_hot, where S8 has no crossing at p = -8 and 72.
 
 ## Status
 
-This cut converts at every corner. With the fine core simulated from its extracted layout and nominal devices, it meets every row of the specification's table at the three sign-off corners: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error (also at 1.62 V and 85 C with typical, slow and fast transistors, 1.18 to 1.29 LSB, for one phase of the input against the clock; at 1.62 V and 85 C with slow transistors the beat test fails at some other phases of the input against the clock, with gross code errors), the model's agreement with the transistors, full scale with the model's pick, trim offset, SNDR on the model, power with the routed encoder, headroom, and the encoder's bench, reset test, route and slack. The DNL, INL, missing-code and reversal figures are for nominal devices: with device mismatch, DNL and INL exceed them several times over, and at the fast, hot corner most mismatch samples miss codes; the yield with mismatch is shown only at 1.62 V, slow, -20 C (see the datasheet's Limitations). Near Nyquist the transistors meet the SNDR row on a coherent 128-point record, 35.04 dB at tt and 33.55 dB at fast_hot, with no noise in the transients, and the model reads 0.48 and 0.42 dB above them, against the 0.5 dB the project allows (rows sndr_transistors and sndr_model_gap). Each stretch row is missed at one corner: the beat error of 1.0 LSB at slow_cold (1.03 LSB) and the SNDR of 35 dB at fast_hot (34.56 dB). The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met stands with its reason in `signoff/pending`, which `signoff run` prints: the folder's own budget rows (gain at tt and fast_hot, the fast_hot floor and the time constant, which three recorded attempts show out of reach with this topology), the ladder current's supply sensitivity (out of reach), the end crossings beyond the range (three recorded attempts; at fast_hot the outermost two are lost, so that row has no figure there), the tap skew of 15.6 to 17.1 ps against 10, the misses at the crossed corners, which were run before the fine path was repaired (`doc/crossed_corners.md`), and the sign-off's CPU time, 11,870 seconds against the plan's 10,000 (cpu_budget).
+This cut converts at every corner. With the fine core simulated from its extracted layout and nominal devices, it meets every row of the specification's table at the three sign-off corners: DNL, INL, missing codes, monotonicity, the untrimmed yield, the beat error (also at 1.62 V and 85 C with typical, slow and fast transistors, 1.34 to 1.48 LSB, on a record that takes every phase of the input against the clock), the model's agreement with the transistors, full scale with the model's pick, trim offset, SNDR on the model, power with the routed encoder, headroom, and the encoder's bench, reset test, route and slack. The DNL, INL, missing-code and reversal figures are for nominal devices: with device mismatch, DNL and INL exceed them several times over, and at the fast, hot corner most mismatch samples miss codes; the yield with mismatch is shown only at 1.62 V, slow, -20 C (see the datasheet's Limitations). The coarse comparators take their input through an RC that delays it as the fine path delays the fine latches': at full slope, over the three processes, 1.62 to 1.98 V and -20 to 85 C, they decide within -2.54 to +2.13 LSB of the fine path, against the 8 LSB that the encoder's MSB synchronisation holds (`doc/coarse_timing.md`, `make coarse-timing`). Near Nyquist the transistors meet the SNDR row on a coherent 128-point record, 34.84 dB at tt and 33.52 dB at fast_hot, with no noise in the transients; the model reads 0.44 dB above them at fast_hot but 0.58 dB at tt, over the 0.5 dB the project allows (row sndr_model_gap, open). Stretch rows missed: the beat error of 1.0 LSB at tt (1.00 LSB) and the SNDR of 35 dB at fast_hot (34.61 dB). The drawn fine core passes DRC and LVS and meets its own DNL row at the three corners (`signoff/fine_core.toml` ends in SIGNOFF PASS). Everything that is not met stands with its reason in `signoff/pending`, which `signoff run` prints: the folder's own budget rows (gain at tt and fast_hot, the fast_hot floor and the time constant, which three recorded attempts show out of reach with this topology), the ladder current's supply sensitivity (out of reach), the end crossings beyond the range (three recorded attempts; at fast_hot the outermost two are lost, so that row has no figure there), the tap skew of 15.6 to 17.1 ps against 10, the model's SNDR against the transistors' at tt (0.58 dB against 0.5), the misses at the crossed corners, which were run before the fine path was repaired (`doc/crossed_corners.md`), and the sign-off's CPU time, 18,482 seconds against the plan's 10,000 (cpu_budget).
 
 ## Fine core layout
 
